@@ -1,0 +1,43 @@
+# Inspilo build, demo and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+PYTHON ?= python3
+LEAVES := exccii tdac cfilt vmid iout
+NETLISTS := $(LEAVES:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists demo test test-trim signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a user folder, and runs started together must keep their undo buffer in memory
+build/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build "$(HOME)/.xschem"
+	@echo "netlisting $<"
+	@cd xschem && xschem --rcfile xschemrc -n -s -q -x -o ../build \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	@$(PYTHON) scripts/check_netlist.py $@
+
+demo: netlists
+	$(PYTHON) scripts/demo.py
+
+test-trim:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+test: netlists test-trim signoff
+
+clean:
+	rm -rf build

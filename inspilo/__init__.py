@@ -1,0 +1,1 @@
+"""Inspilo pilot-tone filter"""

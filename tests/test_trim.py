@@ -1,0 +1,413 @@
+"""Production trim tests"""
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from inspilo.trim import (TONE_HZ, Record, TrimError, TrimResult, percent_per_degree,  # noqa: E402
+                          read_record, search, tone_phase_deg)
+
+CASE_DIR = ROOT / "tests" / "cases" / "trim"
+spec = importlib.util.spec_from_file_location("make_trim_cases", ROOT / "tests" / "cases" / "make_trim_cases.py")
+cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cases)
+
+
+def wrapped_difference(first, second):
+    return (first - second + 180.0) % 360.0 - 180.0
+
+
+def tone_record(phase_deg, periods=5, per_period=50, drift_a_per_s=0.0, noise_a=0.0, seed=1):
+    rng = np.random.default_rng(seed)
+    time = np.arange(periods * per_period) / (TONE_HZ * per_period)
+    omega = 2 * math.pi * TONE_HZ
+    start = 0.7
+    iin = 1e-6 + 1e-6 * np.cos(omega * time + start) + noise_a * rng.standard_normal(time.size)
+    lpo = (4e-6 + 0.8e-6 * np.cos(omega * time + start + math.radians(phase_deg))
+           + drift_a_per_s * time + noise_a * rng.standard_normal(time.size))
+    return Record(time=time, iin=iin, lpo=lpo, source="synthetic")
+
+
+def run_cli(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "inspilo.trim", *map(str, args)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def case_search(name, **options):
+    case = cases.CASES[name]
+    folder = CASE_DIR / name
+    lines = []
+
+    def phase_of_code(code):
+        return tone_phase_deg(read_record(folder / f"code_{code:02d}.csv"))
+
+    result = search(phase_of_code, lag_deg=case.lag_deg, log=lines.append, **options)
+    print(f"{name}: code {result.code}, phase {result.phase_deg:.3f} deg, "
+          f"residual {result.residual_pct:.3f} %")
+    return case, result, lines
+
+
+def exact_residual_pct(case, code):
+    return (cases.f0_hz(case, code) / TONE_HZ - 1) * 100
+
+
+# Phase fit
+
+@pytest.mark.parametrize("phase", [-179.5, -150.0, -120.0, -91.0, -90.0, -45.0, -5.0,
+                                   0.0, 5.0, 45.0, 90.0, 135.0, 179.5])
+def test_phase_fit_known_phase(phase):
+    record = tone_record(phase, drift_a_per_s=5e4, noise_a=3e-9)
+    measured = tone_phase_deg(record)
+    print(f"set {phase:+.1f} deg, fitted {measured:+.3f} deg")
+    assert -180.0 < measured <= 180.0
+    assert abs(wrapped_difference(measured, phase)) < 0.1
+
+
+def test_phase_fit_rejects_drift():
+    # Give 250 nA of ramp over the record, which costs about a degree without the linear term
+    record = tone_record(-90.0, drift_a_per_s=5e4)
+    assert abs(tone_phase_deg(record) + 90.0) < 0.01
+
+
+def test_phase_fit_wraps_half_open():
+    assert tone_phase_deg(tone_record(180.0)) == pytest.approx(180.0, abs=1e-6)
+    assert tone_phase_deg(tone_record(-180.0)) == pytest.approx(180.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("code", [0, 11, 12, 31])
+def test_phase_fit_on_case_records(code):
+    case = cases.CASES["crossing_above"]
+    record = read_record(CASE_DIR / "crossing_above" / f"code_{code:02d}.csv")
+    expected = cases.lp_phase_deg(case, code)
+    measured = tone_phase_deg(record)
+    print(f"code {code}: expected {expected:.3f} deg, fitted {measured:.3f} deg")
+    assert abs(measured - expected) < 0.1
+
+
+def test_phase_fit_at_twice_the_tone_is_refused_or_wrong():
+    case = cases.CASES["crossing_above"]
+    record = read_record(CASE_DIR / "crossing_above" / "code_11.csv")
+    expected = cases.lp_phase_deg(case, 11)
+    try:
+        measured = tone_phase_deg(record, freq=2 * TONE_HZ)
+    except TrimError as exc:
+        print(f"2 MHz fit refused: {exc}")
+        return
+    assert abs(wrapped_difference(measured, expected)) > 10.0
+
+
+def test_percent_per_degree():
+    assert percent_per_degree() == pytest.approx(0.8727, abs=1e-4)
+    assert percent_per_degree(2.0) == pytest.approx(0.4363, abs=1e-4)
+    with pytest.raises(ValueError):
+        percent_per_degree(0.0)
+
+
+# Search on a phase table
+
+def table_search(phases, **options):
+    order = []
+
+    def phase_of_code(code):
+        order.append(code)
+        return phases[code]
+
+    lines = []
+    result = search(phase_of_code, log=lines.append, **options)
+    return result, order, lines
+
+
+def linear_table(crossing, slope=2.5, offset=0.0):
+    return {code: -90.0 + slope * (code - crossing) + offset for code in range(32)}
+
+
+def test_search_reads_end_codes_first_and_logs():
+    result, order, lines = table_search(linear_table(11.3))
+    assert order[:2] == [0, 31]
+    assert len(order) == len(set(order)) <= 8
+    assert len(lines) == len(order)
+    assert all(f"code {code:2d}" in line for code, line in zip(order, lines))
+    assert set(result.readings) == set(order)
+    assert {11, 12} <= set(order)
+
+
+def test_search_lower_nearer():
+    phases = linear_table(11.3)
+    result, _, _ = table_search(phases)
+    assert isinstance(result, TrimResult)
+    assert result.code == 11
+    assert result.error_deg == pytest.approx(-0.75)
+    assert result.residual_pct == pytest.approx(-0.75 * percent_per_degree())
+
+
+def test_search_upper_nearer():
+    result, _, _ = table_search(linear_table(11.7))
+    assert result.code == 12
+    assert result.error_deg == pytest.approx(0.75)
+    assert result.residual_pct == pytest.approx(0.75 * percent_per_degree())
+
+
+@pytest.mark.parametrize("low_phase, high_phase, expected", [
+    (-90.4, -89.0, 7),
+    (-91.0, -89.6, 8),
+    (-90.6, -89.5, 8),
+    (-90.5, -89.4, 7),
+])
+def test_search_picks_nearer_of_unequal_pair(low_phase, high_phase, expected):
+    phases = {code: -120.0 + code for code in range(7)}
+    phases.update({7: low_phase, 8: high_phase})
+    phases.update({code: -80.0 + code for code in range(9, 32)})
+    result, _, _ = table_search(phases)
+    assert result.code == expected
+
+
+def test_search_end_code_when_bracketed():
+    result, _, _ = table_search(linear_table(0.2))
+    assert result.code == 0
+    result, _, _ = table_search(linear_table(30.8))
+    assert result.code == 31
+
+
+def test_search_with_lag_matches_lag_free_search():
+    plain, _, _ = table_search(linear_table(11.3))
+    lagged, _, _ = table_search(linear_table(11.3, offset=-3.0), lag_deg=3.0)
+    assert lagged.code == plain.code == 11
+    assert lagged.error_deg == pytest.approx(plain.error_deg)
+    assert lagged.residual_pct == pytest.approx(plain.residual_pct)
+
+
+def test_search_q_scales_residual():
+    result, _, _ = table_search(linear_table(11.3), q=2.0)
+    assert result.residual_pct == pytest.approx(-0.75 * percent_per_degree(2.0))
+
+
+@pytest.mark.parametrize("crossing", [-1.0, 33.0])
+def test_search_refuses_unbracketed_target(crossing):
+    phases = linear_table(crossing)
+    order = []
+
+    def phase_of_code(code):
+        order.append(code)
+        return phases[code]
+
+    with pytest.raises(TrimError) as info:
+        search(phase_of_code, log=lambda line: None)
+    message = str(info.value)
+    print(message)
+    assert "no code brackets" in message
+    assert "code 0 gives" in message and "code 31 gives" in message
+    assert order == [0, 31]
+
+
+def test_search_refuses_falling_phase():
+    phases = {code: -60.0 - 2.0 * code for code in range(32)}
+    with pytest.raises(TrimError, match="rise"):
+        table_search(phases)
+
+
+def test_search_refuses_non_monotonic_middle():
+    phases = linear_table(11.3)
+    phases[15] = -150.0
+    with pytest.raises(TrimError, match="monotonic"):
+        table_search(phases)
+
+
+def test_search_passes_on_record_errors():
+    def phase_of_code(code):
+        if code == 15:
+            raise TrimError("record code_15.csv not found")
+        return linear_table(11.3)[code]
+
+    with pytest.raises(TrimError, match="code_15.csv"):
+        search(phase_of_code, log=lambda line: None)
+
+
+# Search on the synthetic biquad records
+
+@pytest.mark.parametrize("name, sign", [
+    ("crossing_above", -1),
+    ("crossing_below", +1),
+    ("lag_above", -1),
+    ("lag_below", +1),
+])
+def test_case_returns_known_code(name, sign):
+    case, result, lines = case_search(name)
+    exact = exact_residual_pct(case, case.known_code)
+    assert result.code == case.known_code
+    assert math.copysign(1, result.error_deg) == sign
+    assert math.copysign(1, result.residual_pct) == sign
+    assert abs(result.residual_pct - exact) < 0.1
+    assert abs(result.phase_deg - cases.lp_phase_deg(case, case.known_code)) < 0.1
+    assert {case.known_code - 1, case.known_code, case.known_code + 1} & set(result.readings)
+
+
+@pytest.mark.parametrize("name", ["lag_above", "lag_below"])
+def test_case_lag_matters(name):
+    # Search the lagged records without the lag, to show that the cases are sensitive to it
+    case = cases.CASES[name]
+    folder = CASE_DIR / name
+    result = search(lambda code: tone_phase_deg(read_record(folder / f"code_{code:02d}.csv")),
+                    log=lambda line: None)
+    assert result.code != case.known_code
+
+
+def test_cli_returns_known_code():
+    completed = run_cli(CASE_DIR / "crossing_above")
+    print(completed.stdout)
+    assert completed.returncode == 0
+    values = dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line)
+    case = cases.CASES["crossing_above"]
+    assert int(values["code"]) == case.known_code
+    assert abs(float(values["residual_pct"]) - exact_residual_pct(case, case.known_code)) < 0.1
+    assert float(values["phase_deg"]) < -90.0
+
+
+def test_cli_with_lag():
+    case = cases.CASES["lag_below"]
+    completed = run_cli(CASE_DIR / "lag_below", "--lag-deg", case.lag_deg)
+    assert completed.returncode == 0
+    assert f"code = {case.known_code}\n" in completed.stdout
+
+
+# Refusals
+
+def test_missing_record_fails():
+    with pytest.raises(TrimError) as info:
+        case_search("missing_record")
+    print(info.value)
+    assert "code_16.csv" in str(info.value)
+
+
+def test_missing_record_fails_through_cli():
+    completed = run_cli(CASE_DIR / "missing_record")
+    print(completed.stderr)
+    assert completed.returncode == 1
+    assert completed.stderr.startswith("trim: error: ")
+    assert "code_16.csv" in completed.stderr
+    assert "code = " not in completed.stdout
+
+
+def test_missing_folder_fails_through_cli(tmp_path):
+    completed = run_cli(tmp_path / "absent")
+    assert completed.returncode == 1
+    assert "absent" in completed.stderr
+
+
+def test_garbled_record_fails():
+    with pytest.raises(TrimError) as info:
+        case_search("garbled_record")
+    print(info.value)
+    assert "code_09.csv" in str(info.value)
+    assert "garbled" in str(info.value)
+
+
+def test_garbled_record_fails_through_cli():
+    completed = run_cli(CASE_DIR / "garbled_record")
+    assert completed.returncode == 1
+    assert "code_09.csv" in completed.stderr
+
+
+@pytest.mark.parametrize("name", ["f0_too_high", "f0_too_low"])
+def test_out_of_range_fails(name):
+    with pytest.raises(TrimError) as info:
+        case_search(name)
+    message = str(info.value)
+    print(message)
+    assert "no code brackets" in message
+    assert "code 0 gives" in message and "code 31 gives" in message
+
+
+@pytest.mark.parametrize("name", ["f0_too_high", "f0_too_low"])
+def test_out_of_range_fails_through_cli(name):
+    completed = run_cli(CASE_DIR / name)
+    assert completed.returncode == 1
+    assert "no code brackets" in completed.stderr
+    assert "code = " not in completed.stdout
+
+
+@pytest.mark.parametrize("args", [["--q", "abc"], ["--q", "0"], ["--lag-deg", "nan"], []])
+def test_cli_bad_argument(args):
+    extra = [] if not args else [CASE_DIR / "crossing_above"]
+    completed = run_cli(*extra, *args)
+    assert completed.returncode == 2
+
+
+# Record reader
+
+GOOD = CASE_DIR / "crossing_above" / "code_11.csv"
+
+
+def rewrite(tmp_path, edit):
+    lines = GOOD.read_text().splitlines()
+    path = tmp_path / "code_11.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def replace_row(row, text):
+    def edit(lines):
+        lines = list(lines)
+        lines[3 + row] = text
+        return lines
+    return edit
+
+
+def test_read_record_good():
+    record = read_record(GOOD)
+    assert len(record.time) == cases.PERIODS * cases.SAMPLES_PER_PERIOD
+    assert record.source == str(GOOD)
+    assert np.mean(record.lpo) == pytest.approx(5e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line for line in lines if not line.startswith("time_s")],
+    lambda lines: [line.replace("time_s,iin_a,lpo_a", "time_s,iin_a") for line in lines],
+    replace_row(10, "2e-07,1.1e-06"),
+    replace_row(10, "2e-07,1.1e-06,5e-06,1e-06"),
+    replace_row(10, "2e-07,1.1e-06,five"),
+    replace_row(10, "2e-07,nan,5e-06"),
+    replace_row(10, "2e-07,1.1e-06,inf"),
+    replace_row(10, "1.8e-07,1.1e-06,5e-06"),
+    lambda lines: lines[:3 + 63],
+    lambda lines: lines[:3 + 70],
+    lambda lines: [line if number < 3 else ",".join(line.split(",")[:1] + ["1e-06", "5e-06"])
+                   for number, line in enumerate(lines)],
+], ids=["no header", "short header", "too few fields", "too many fields", "non-numeric",
+        "nan", "inf", "time back", "63 samples", "under two periods", "no input tone"])
+def test_read_record_refuses_garbled(tmp_path, edit):
+    path = rewrite(tmp_path, edit)
+    with pytest.raises(TrimError) as info:
+        read_record(path)
+    print(info.value)
+    assert str(path) in str(info.value)
+
+
+def test_read_record_missing(tmp_path):
+    path = tmp_path / "code_03.csv"
+    with pytest.raises(TrimError, match="code_03.csv"):
+        read_record(path)
+
+
+def test_case_folders_say_generated():
+    for name, case in cases.CASES.items():
+        folder = CASE_DIR / name
+        assert "Generated by" in (folder / "README.md").read_text()
+        records = sorted(folder.glob("code_*.csv"))
+        expected = len(case.codes) - (case.drop is not None)
+        assert len(records) == expected
+        assert all(path.read_text().startswith("# Generated by") for path in records)
+
+
+def test_cases_stay_small():
+    size = sum(path.stat().st_size for path in CASE_DIR.rglob("*") if path.is_file())
+    print(f"trim cases: {size / 1e6:.2f} MB")
+    assert size < 1.5e6

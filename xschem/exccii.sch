@@ -1,0 +1,425 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {EX-CCCII} -600 -700 0 0 0.6 0.6 {}
+T {PMOS follower wells sit on Y, so the sources are driven against a fixed bulk and x follows I/UT on both sides} -600 -620 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 -470 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -600 -440 0 0 {name=p3 lab=Y}
+C {iopin.sym} -600 -410 0 0 {name=p4 lab=X1}
+C {iopin.sym} -600 -380 0 0 {name=p5 lab=X2}
+C {iopin.sym} -600 -350 0 0 {name=p6 lab=Z1P}
+C {iopin.sym} -600 -320 0 0 {name=p7 lab=Z1N}
+C {iopin.sym} -600 -290 0 0 {name=p8 lab=Z1L}
+C {iopin.sym} -600 -260 0 0 {name=p9 lab=Z2P}
+C {iopin.sym} -600 -230 0 0 {name=p10 lab=Z2N}
+C {iopin.sym} -600 -200 0 0 {name=p11 lab=ISET}
+
+T {cascode biases} 0 -120 0 0 0.4 0.4 {}
+T {weak diode, VBP near VDD-1.3 V} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=lMBP_s lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=lMBP_g lab=vbp}
+C {lab_pin.sym} 20 30 0 1 {name=lMBP_d lab=vbp}
+C {lab_pin.sym} 20 0 0 1 {name=lMBP_b lab=VDD}
+T {2 x 1.2 MOhm, 0.8 uA} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=RBP1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -30 0 1 {name=lRBP1_p lab=vbp}
+C {lab_pin.sym} 300 30 0 1 {name=lRBP1_m lab=rbp}
+C {sg13g2_pr/rhigh.sym} 300 150 0 0 {name=RBP2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 120 0 1 {name=lRBP2_p lab=rbp}
+C {lab_pin.sym} 300 180 0 1 {name=lRBP2_m lab=VSS}
+T {weak diode, VBN near 1.2 V} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=lMBN_d lab=vbn}
+C {lab_pin.sym} 580 0 0 0 {name=lMBN_g lab=vbn}
+C {lab_pin.sym} 620 30 0 1 {name=lMBN_s lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=lMBN_b lab=VSS}
+T {2 x 1.2 MOhm, 0.8 uA} 940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=RBN1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 1 {name=lRBN1_p lab=VDD}
+C {lab_pin.sym} 900 30 0 1 {name=lRBN1_m lab=rbn}
+C {sg13g2_pr/rhigh.sym} 900 150 0 0 {name=RBN2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 120 0 1 {name=lRBN2_p lab=rbn}
+C {lab_pin.sym} 900 180 0 1 {name=lRBN2_m lab=vbn}
+
+T {ISET receiver and nmos bias line} 0 330 0 0 0.4 0.4 {}
+T {two units, ISET at VDD-VSG} 40 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 450 0 0 {name=MPS l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 420 0 1 {name=lMPS_s lab=VDD}
+C {lab_pin.sym} -20 450 0 0 {name=lMPS_g lab=ISET}
+C {lab_pin.sym} 20 480 0 1 {name=lMPS_d lab=iset_s}
+C {lab_pin.sym} 20 450 0 1 {name=lMPS_b lab=VDD}
+T {LV cascode, wide and L=1u for matched VDS} 340 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 450 0 0 {name=MPSC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 420 0 1 {name=lMPSC_s lab=iset_s}
+C {lab_pin.sym} 280 450 0 0 {name=lMPSC_g lab=vbp}
+C {lab_pin.sym} 320 480 0 1 {name=lMPSC_d lab=ISET}
+C {lab_pin.sym} 320 450 0 1 {name=lMPSC_b lab=VDD}
+T {one unit, ISET/2} 640 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 450 0 0 {name=MPB1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 420 0 1 {name=lMPB1_s lab=VDD}
+C {lab_pin.sym} 580 450 0 0 {name=lMPB1_g lab=ISET}
+C {lab_pin.sym} 620 480 0 1 {name=lMPB1_d lab=nbias_p}
+C {lab_pin.sym} 620 450 0 1 {name=lMPB1_b lab=VDD}
+T {cascode} 940 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 450 0 0 {name=MPB1C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 420 0 1 {name=lMPB1C_s lab=nbias_p}
+C {lab_pin.sym} 880 450 0 0 {name=lMPB1C_g lab=vbp}
+C {lab_pin.sym} 920 480 0 1 {name=lMPB1C_d lab=nbias}
+C {lab_pin.sym} 920 450 0 1 {name=lMPB1C_b lab=VDD}
+T {LV cascode of the nmos line} 1240 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 450 0 0 {name=MNB1C l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 420 0 1 {name=lMNB1C_d lab=nbias}
+C {lab_pin.sym} 1180 450 0 0 {name=lMNB1C_g lab=vbn}
+C {lab_pin.sym} 1220 480 0 1 {name=lMNB1C_s lab=nbias_s}
+C {lab_pin.sym} 1220 450 0 1 {name=lMNB1C_b lab=VSS}
+T {nmos unit, ISET/2} 1540 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 450 0 0 {name=MNB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 1 {name=lMNB1_d lab=nbias_s}
+C {lab_pin.sym} 1480 450 0 0 {name=lMNB1_g lab=nbias}
+C {lab_pin.sym} 1520 480 0 1 {name=lMNB1_s lab=VSS}
+C {lab_pin.sym} 1520 450 0 1 {name=lMNB1_b lab=VSS}
+
+T {input branch} 0 780 0 0 0.4 0.4 {}
+T {ISET/2 into N1} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPI l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=lMPI_s lab=VDD}
+C {lab_pin.sym} -20 900 0 0 {name=lMPI_g lab=ISET}
+C {lab_pin.sym} 20 930 0 1 {name=lMPI_d lab=in_p}
+C {lab_pin.sym} 20 900 0 1 {name=lMPI_b lab=VDD}
+T {cascode} 340 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPIC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 1 {name=lMPIC_s lab=in_p}
+C {lab_pin.sym} 280 900 0 0 {name=lMPIC_g lab=vbp}
+C {lab_pin.sym} 320 930 0 1 {name=lMPIC_d lab=n1}
+C {lab_pin.sym} 320 900 0 1 {name=lMPIC_b lab=VDD}
+T {M1: 8 units of 5u/2u, L=2u keeps DIBL off the loop} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M1 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=lM1_d lab=n1}
+C {lab_pin.sym} 580 900 0 0 {name=lM1_g lab=n1}
+C {lab_pin.sym} 620 930 0 1 {name=lM1_s lab=Y}
+C {lab_pin.sym} 620 900 0 1 {name=lM1_b lab=VSS}
+T {M4: 8 units of 7.5u/0.5u, well on Y} 940 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=M4 l=0.5u w=60u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 870 0 1 {name=lM4_s lab=Y}
+C {lab_pin.sym} 880 900 0 0 {name=lM4_g lab=n4}
+C {lab_pin.sym} 920 930 0 1 {name=lM4_d lab=n4}
+C {lab_pin.sym} 920 900 0 1 {name=lM4_b lab=Y}
+T {cascode} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNIC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=lMNIC_d lab=n4}
+C {lab_pin.sym} 1180 900 0 0 {name=lMNIC_g lab=vbn}
+C {lab_pin.sym} 1220 930 0 1 {name=lMNIC_s lab=in_n}
+C {lab_pin.sym} 1220 900 0 1 {name=lMNIC_b lab=VSS}
+T {ISET/2 sink from N4} 1540 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=MNI l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 1 {name=lMNI_d lab=in_n}
+C {lab_pin.sym} 1480 900 0 0 {name=lMNI_g lab=nbias}
+C {lab_pin.sym} 1520 930 0 1 {name=lMNI_s lab=VSS}
+C {lab_pin.sym} 1520 900 0 1 {name=lMNI_b lab=VSS}
+
+T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode on x2} 0 1230 0 0 0.4 0.4 {}
+T {M2: 13 units, 0.94 ISET at IC 0.15} 40 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1350 0 0 {name=M2 l=2u w=65u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1320 0 1 {name=lM2_d lab=sp1}
+C {lab_pin.sym} -20 1350 0 0 {name=lM2_g lab=n1}
+C {lab_pin.sym} 20 1380 0 1 {name=lM2_s lab=X1}
+C {lab_pin.sym} 20 1350 0 1 {name=lM2_b lab=VSS}
+T {M5: 13 units, well on Y} 340 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1350 0 0 {name=M5 l=0.5u w=97.5u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1320 0 1 {name=lM5_s lab=X1}
+C {lab_pin.sym} 280 1350 0 0 {name=lM5_g lab=n4}
+C {lab_pin.sym} 320 1380 0 1 {name=lM5_d lab=sn1}
+C {lab_pin.sym} 320 1350 0 1 {name=lM5_b lab=Y}
+T {M3: 16 units} 640 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1350 0 0 {name=M3 l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1320 0 1 {name=lM3_d lab=sp2}
+C {lab_pin.sym} 580 1350 0 0 {name=lM3_g lab=n1}
+C {lab_pin.sym} 620 1380 0 1 {name=lM3_s lab=X2}
+C {lab_pin.sym} 620 1350 0 1 {name=lM3_b lab=VSS}
+T {M6: 16 units, well on Y} 940 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1350 0 0 {name=M6 l=0.5u w=120u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1320 0 1 {name=lM6_s lab=X2}
+C {lab_pin.sym} 880 1350 0 0 {name=lM6_g lab=n4}
+C {lab_pin.sym} 920 1380 0 1 {name=lM6_d lab=sn2}
+C {lab_pin.sym} 920 1350 0 1 {name=lM6_b lab=Y}
+
+T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=0.5u for speed} 0 1680 0 0 0.4 0.4 {}
+T {x1 pmos line} 40 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP1 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=lMP1_s lab=VDD}
+C {lab_pin.sym} -20 1800 0 0 {name=lMP1_g lab=sp1}
+C {lab_pin.sym} 20 1830 0 1 {name=lMP1_d lab=sp1_s}
+C {lab_pin.sym} 20 1800 0 1 {name=lMP1_b lab=VDD}
+T {cascode} 340 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1800 0 0 {name=MP1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 1 {name=lMP1C_s lab=sp1_s}
+C {lab_pin.sym} 280 1800 0 0 {name=lMP1C_g lab=vbp}
+C {lab_pin.sym} 320 1830 0 1 {name=lMP1C_d lab=sp1}
+C {lab_pin.sym} 320 1800 0 1 {name=lMP1C_b lab=VDD}
+T {cascode} 640 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MN1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 1 {name=lMN1C_d lab=sn1}
+C {lab_pin.sym} 580 1800 0 0 {name=lMN1C_g lab=vbn}
+C {lab_pin.sym} 620 1830 0 1 {name=lMN1C_s lab=sn1_s}
+C {lab_pin.sym} 620 1800 0 1 {name=lMN1C_b lab=VSS}
+T {x1 nmos line} 940 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MN1 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 1 {name=lMN1_d lab=sn1_s}
+C {lab_pin.sym} 880 1800 0 0 {name=lMN1_g lab=sn1}
+C {lab_pin.sym} 920 1830 0 1 {name=lMN1_s lab=VSS}
+C {lab_pin.sym} 920 1800 0 1 {name=lMN1_b lab=VSS}
+T {x2 pmos line} 1240 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP2 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=lMP2_s lab=VDD}
+C {lab_pin.sym} 1180 1800 0 0 {name=lMP2_g lab=sp2}
+C {lab_pin.sym} 1220 1830 0 1 {name=lMP2_d lab=sp2_s}
+C {lab_pin.sym} 1220 1800 0 1 {name=lMP2_b lab=VDD}
+T {cascode} 1540 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MP2C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 1 {name=lMP2C_s lab=sp2_s}
+C {lab_pin.sym} 1480 1800 0 0 {name=lMP2C_g lab=vbp}
+C {lab_pin.sym} 1520 1830 0 1 {name=lMP2C_d lab=sp2}
+C {lab_pin.sym} 1520 1800 0 1 {name=lMP2C_b lab=VDD}
+T {cascode} 1840 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MN2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1770 0 1 {name=lMN2C_d lab=sn2}
+C {lab_pin.sym} 1780 1800 0 0 {name=lMN2C_g lab=vbn}
+C {lab_pin.sym} 1820 1830 0 1 {name=lMN2C_s lab=sn2_s}
+C {lab_pin.sym} 1820 1800 0 1 {name=lMN2C_b lab=VSS}
+T {x2 nmos line} 2140 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MN2 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=lMN2_d lab=sn2_s}
+C {lab_pin.sym} 2080 1800 0 0 {name=lMN2_g lab=sn2}
+C {lab_pin.sym} 2120 1830 0 1 {name=lMN2_s lab=VSS}
+C {lab_pin.sym} 2120 1800 0 1 {name=lMN2_b lab=VSS}
+
+T {z1+ into node B, and its copy for LPO: each draws I_x1 from its node} 0 2130 0 0 0.4 0.4 {}
+T {copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MZ1PP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 1 {name=lMZ1PP_s lab=VDD}
+C {lab_pin.sym} -20 2250 0 0 {name=lMZ1PP_g lab=sp1}
+C {lab_pin.sym} 20 2280 0 1 {name=lMZ1PP_d lab=z1p_p}
+C {lab_pin.sym} 20 2250 0 1 {name=lMZ1PP_b lab=VDD}
+T {cascode} 340 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2250 0 0 {name=MZ1PPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2220 0 1 {name=lMZ1PPC_s lab=z1p_p}
+C {lab_pin.sym} 280 2250 0 0 {name=lMZ1PPC_g lab=vbp}
+C {lab_pin.sym} 320 2280 0 1 {name=lMZ1PPC_d lab=Z1P}
+C {lab_pin.sym} 320 2250 0 1 {name=lMZ1PPC_b lab=VDD}
+T {cascode} 640 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2250 0 0 {name=MZ1PNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2220 0 1 {name=lMZ1PNC_d lab=Z1P}
+C {lab_pin.sym} 580 2250 0 0 {name=lMZ1PNC_g lab=vbn}
+C {lab_pin.sym} 620 2280 0 1 {name=lMZ1PNC_s lab=z1p_n}
+C {lab_pin.sym} 620 2250 0 1 {name=lMZ1PNC_b lab=VSS}
+T {copy of the x1 nmos line} 940 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MZ1PN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2220 0 1 {name=lMZ1PN_d lab=z1p_n}
+C {lab_pin.sym} 880 2250 0 0 {name=lMZ1PN_g lab=sn1}
+C {lab_pin.sym} 920 2280 0 1 {name=lMZ1PN_s lab=VSS}
+C {lab_pin.sym} 920 2250 0 1 {name=lMZ1PN_b lab=VSS}
+T {copy of the x1 pmos line} 1240 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2250 0 0 {name=MZ1LP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2220 0 1 {name=lMZ1LP_s lab=VDD}
+C {lab_pin.sym} 1180 2250 0 0 {name=lMZ1LP_g lab=sp1}
+C {lab_pin.sym} 1220 2280 0 1 {name=lMZ1LP_d lab=z1l_p}
+C {lab_pin.sym} 1220 2250 0 1 {name=lMZ1LP_b lab=VDD}
+T {cascode} 1540 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MZ1LPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2220 0 1 {name=lMZ1LPC_s lab=z1l_p}
+C {lab_pin.sym} 1480 2250 0 0 {name=lMZ1LPC_g lab=vbp}
+C {lab_pin.sym} 1520 2280 0 1 {name=lMZ1LPC_d lab=Z1L}
+C {lab_pin.sym} 1520 2250 0 1 {name=lMZ1LPC_b lab=VDD}
+T {cascode} 1840 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2250 0 0 {name=MZ1LNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2220 0 1 {name=lMZ1LNC_d lab=Z1L}
+C {lab_pin.sym} 1780 2250 0 0 {name=lMZ1LNC_g lab=vbn}
+C {lab_pin.sym} 1820 2280 0 1 {name=lMZ1LNC_s lab=z1l_n}
+C {lab_pin.sym} 1820 2250 0 1 {name=lMZ1LNC_b lab=VSS}
+T {copy of the x1 nmos line} 2140 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2250 0 0 {name=MZ1LN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2220 0 1 {name=lMZ1LN_d lab=z1l_n}
+C {lab_pin.sym} 2080 2250 0 0 {name=lMZ1LN_g lab=sn1}
+C {lab_pin.sym} 2120 2280 0 1 {name=lMZ1LN_s lab=VSS}
+C {lab_pin.sym} 2120 2250 0 1 {name=lMZ1LN_b lab=VSS}
+
+T {x1 cross lines: I_M5 onto a pmos line q1, I_M2 onto an nmos line r1} 0 2580 0 0 0.4 0.4 {}
+T {copy of the x1 nmos line} 40 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MX1N l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=lMX1N_d lab=q1_n}
+C {lab_pin.sym} -20 2700 0 0 {name=lMX1N_g lab=sn1}
+C {lab_pin.sym} 20 2730 0 1 {name=lMX1N_s lab=VSS}
+C {lab_pin.sym} 20 2700 0 1 {name=lMX1N_b lab=VSS}
+T {cascode} 340 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2700 0 0 {name=MX1NC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 1 {name=lMX1NC_d lab=q1}
+C {lab_pin.sym} 280 2700 0 0 {name=lMX1NC_g lab=vbn}
+C {lab_pin.sym} 320 2730 0 1 {name=lMX1NC_s lab=q1_n}
+C {lab_pin.sym} 320 2700 0 1 {name=lMX1NC_b lab=VSS}
+T {cascode} 640 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2700 0 0 {name=MQ1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 1 {name=lMQ1C_s lab=q1_s}
+C {lab_pin.sym} 580 2700 0 0 {name=lMQ1C_g lab=vbp}
+C {lab_pin.sym} 620 2730 0 1 {name=lMQ1C_d lab=q1}
+C {lab_pin.sym} 620 2700 0 1 {name=lMQ1C_b lab=VDD}
+T {q1 line, LV cascode diode} 940 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2700 0 0 {name=MQ1 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2670 0 1 {name=lMQ1_s lab=VDD}
+C {lab_pin.sym} 880 2700 0 0 {name=lMQ1_g lab=q1}
+C {lab_pin.sym} 920 2730 0 1 {name=lMQ1_d lab=q1_s}
+C {lab_pin.sym} 920 2700 0 1 {name=lMQ1_b lab=VDD}
+T {copy of the x1 pmos line} 1240 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2700 0 0 {name=MX1P l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 1 {name=lMX1P_s lab=VDD}
+C {lab_pin.sym} 1180 2700 0 0 {name=lMX1P_g lab=sp1}
+C {lab_pin.sym} 1220 2730 0 1 {name=lMX1P_d lab=r1_p}
+C {lab_pin.sym} 1220 2700 0 1 {name=lMX1P_b lab=VDD}
+T {cascode} 1540 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2700 0 0 {name=MX1PC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2670 0 1 {name=lMX1PC_s lab=r1_p}
+C {lab_pin.sym} 1480 2700 0 0 {name=lMX1PC_g lab=vbp}
+C {lab_pin.sym} 1520 2730 0 1 {name=lMX1PC_d lab=r1}
+C {lab_pin.sym} 1520 2700 0 1 {name=lMX1PC_b lab=VDD}
+T {cascode} 1840 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2700 0 0 {name=MR1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2670 0 1 {name=lMR1C_d lab=r1}
+C {lab_pin.sym} 1780 2700 0 0 {name=lMR1C_g lab=vbn}
+C {lab_pin.sym} 1820 2730 0 1 {name=lMR1C_s lab=r1_s}
+C {lab_pin.sym} 1820 2700 0 1 {name=lMR1C_b lab=VSS}
+T {r1 line, LV cascode diode} 2140 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2700 0 0 {name=MR1 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2670 0 1 {name=lMR1_d lab=r1_s}
+C {lab_pin.sym} 2080 2700 0 0 {name=lMR1_g lab=r1}
+C {lab_pin.sym} 2120 2730 0 1 {name=lMR1_s lab=VSS}
+C {lab_pin.sym} 2120 2700 0 1 {name=lMR1_b lab=VSS}
+
+T {z1- into node A returns I_x1, z2+ for BPO draws I_x2} 0 3030 0 0 0.4 0.4 {}
+T {sources I_M5} 40 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3150 0 0 {name=MZ1NP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3120 0 1 {name=lMZ1NP_s lab=VDD}
+C {lab_pin.sym} -20 3150 0 0 {name=lMZ1NP_g lab=q1}
+C {lab_pin.sym} 20 3180 0 1 {name=lMZ1NP_d lab=z1n_p}
+C {lab_pin.sym} 20 3150 0 1 {name=lMZ1NP_b lab=VDD}
+T {cascode} 340 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3150 0 0 {name=MZ1NPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3120 0 1 {name=lMZ1NPC_s lab=z1n_p}
+C {lab_pin.sym} 280 3150 0 0 {name=lMZ1NPC_g lab=vbp}
+C {lab_pin.sym} 320 3180 0 1 {name=lMZ1NPC_d lab=Z1N}
+C {lab_pin.sym} 320 3150 0 1 {name=lMZ1NPC_b lab=VDD}
+T {cascode} 640 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3150 0 0 {name=MZ1NNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3120 0 1 {name=lMZ1NNC_d lab=Z1N}
+C {lab_pin.sym} 580 3150 0 0 {name=lMZ1NNC_g lab=vbn}
+C {lab_pin.sym} 620 3180 0 1 {name=lMZ1NNC_s lab=z1n_n}
+C {lab_pin.sym} 620 3150 0 1 {name=lMZ1NNC_b lab=VSS}
+T {sinks I_M2} 940 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3150 0 0 {name=MZ1NN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3120 0 1 {name=lMZ1NN_d lab=z1n_n}
+C {lab_pin.sym} 880 3150 0 0 {name=lMZ1NN_g lab=r1}
+C {lab_pin.sym} 920 3180 0 1 {name=lMZ1NN_s lab=VSS}
+C {lab_pin.sym} 920 3150 0 1 {name=lMZ1NN_b lab=VSS}
+T {copy of the x2 pmos line} 1240 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3150 0 0 {name=MZ2PP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3120 0 1 {name=lMZ2PP_s lab=VDD}
+C {lab_pin.sym} 1180 3150 0 0 {name=lMZ2PP_g lab=sp2}
+C {lab_pin.sym} 1220 3180 0 1 {name=lMZ2PP_d lab=z2p_p}
+C {lab_pin.sym} 1220 3150 0 1 {name=lMZ2PP_b lab=VDD}
+T {cascode} 1540 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3150 0 0 {name=MZ2PPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3120 0 1 {name=lMZ2PPC_s lab=z2p_p}
+C {lab_pin.sym} 1480 3150 0 0 {name=lMZ2PPC_g lab=vbp}
+C {lab_pin.sym} 1520 3180 0 1 {name=lMZ2PPC_d lab=Z2P}
+C {lab_pin.sym} 1520 3150 0 1 {name=lMZ2PPC_b lab=VDD}
+T {cascode} 1840 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3150 0 0 {name=MZ2PNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 3120 0 1 {name=lMZ2PNC_d lab=Z2P}
+C {lab_pin.sym} 1780 3150 0 0 {name=lMZ2PNC_g lab=vbn}
+C {lab_pin.sym} 1820 3180 0 1 {name=lMZ2PNC_s lab=z2p_n}
+C {lab_pin.sym} 1820 3150 0 1 {name=lMZ2PNC_b lab=VSS}
+T {copy of the x2 nmos line} 2140 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3150 0 0 {name=MZ2PN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3120 0 1 {name=lMZ2PN_d lab=z2p_n}
+C {lab_pin.sym} 2080 3150 0 0 {name=lMZ2PN_g lab=sn2}
+C {lab_pin.sym} 2120 3180 0 1 {name=lMZ2PN_s lab=VSS}
+C {lab_pin.sym} 2120 3150 0 1 {name=lMZ2PN_b lab=VSS}
+
+T {x2 cross lines} 0 3480 0 0 0.4 0.4 {}
+T {copy of the x2 nmos line} 40 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MX2N l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 1 {name=lMX2N_d lab=q2_n}
+C {lab_pin.sym} -20 3600 0 0 {name=lMX2N_g lab=sn2}
+C {lab_pin.sym} 20 3630 0 1 {name=lMX2N_s lab=VSS}
+C {lab_pin.sym} 20 3600 0 1 {name=lMX2N_b lab=VSS}
+T {cascode} 340 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3600 0 0 {name=MX2NC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3570 0 1 {name=lMX2NC_d lab=q2}
+C {lab_pin.sym} 280 3600 0 0 {name=lMX2NC_g lab=vbn}
+C {lab_pin.sym} 320 3630 0 1 {name=lMX2NC_s lab=q2_n}
+C {lab_pin.sym} 320 3600 0 1 {name=lMX2NC_b lab=VSS}
+T {cascode} 640 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3600 0 0 {name=MQ2C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3570 0 1 {name=lMQ2C_s lab=q2_s}
+C {lab_pin.sym} 580 3600 0 0 {name=lMQ2C_g lab=vbp}
+C {lab_pin.sym} 620 3630 0 1 {name=lMQ2C_d lab=q2}
+C {lab_pin.sym} 620 3600 0 1 {name=lMQ2C_b lab=VDD}
+T {q2 line, LV cascode diode} 940 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 3600 0 0 {name=MQ2 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3570 0 1 {name=lMQ2_s lab=VDD}
+C {lab_pin.sym} 880 3600 0 0 {name=lMQ2_g lab=q2}
+C {lab_pin.sym} 920 3630 0 1 {name=lMQ2_d lab=q2_s}
+C {lab_pin.sym} 920 3600 0 1 {name=lMQ2_b lab=VDD}
+T {copy of the x2 pmos line} 1240 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3600 0 0 {name=MX2P l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 1 {name=lMX2P_s lab=VDD}
+C {lab_pin.sym} 1180 3600 0 0 {name=lMX2P_g lab=sp2}
+C {lab_pin.sym} 1220 3630 0 1 {name=lMX2P_d lab=r2_p}
+C {lab_pin.sym} 1220 3600 0 1 {name=lMX2P_b lab=VDD}
+T {cascode} 1540 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3600 0 0 {name=MX2PC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3570 0 1 {name=lMX2PC_s lab=r2_p}
+C {lab_pin.sym} 1480 3600 0 0 {name=lMX2PC_g lab=vbp}
+C {lab_pin.sym} 1520 3630 0 1 {name=lMX2PC_d lab=r2}
+C {lab_pin.sym} 1520 3600 0 1 {name=lMX2PC_b lab=VDD}
+T {cascode} 1840 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3600 0 0 {name=MR2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 3570 0 1 {name=lMR2C_d lab=r2}
+C {lab_pin.sym} 1780 3600 0 0 {name=lMR2C_g lab=vbn}
+C {lab_pin.sym} 1820 3630 0 1 {name=lMR2C_s lab=r2_s}
+C {lab_pin.sym} 1820 3600 0 1 {name=lMR2C_b lab=VSS}
+T {r2 line, LV cascode diode} 2140 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3600 0 0 {name=MR2 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3570 0 1 {name=lMR2_d lab=r2_s}
+C {lab_pin.sym} 2080 3600 0 0 {name=lMR2_g lab=r2}
+C {lab_pin.sym} 2120 3630 0 1 {name=lMR2_s lab=VSS}
+C {lab_pin.sym} 2120 3600 0 1 {name=lMR2_b lab=VSS}
+
+T {z2- into node A returns I_x2} 0 3930 0 0 0.4 0.4 {}
+T {sources I_M6} 40 3990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4050 0 0 {name=MZ2NP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4020 0 1 {name=lMZ2NP_s lab=VDD}
+C {lab_pin.sym} -20 4050 0 0 {name=lMZ2NP_g lab=q2}
+C {lab_pin.sym} 20 4080 0 1 {name=lMZ2NP_d lab=z2n_p}
+C {lab_pin.sym} 20 4050 0 1 {name=lMZ2NP_b lab=VDD}
+T {cascode} 340 3990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 4050 0 0 {name=MZ2NPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4020 0 1 {name=lMZ2NPC_s lab=z2n_p}
+C {lab_pin.sym} 280 4050 0 0 {name=lMZ2NPC_g lab=vbp}
+C {lab_pin.sym} 320 4080 0 1 {name=lMZ2NPC_d lab=Z2N}
+C {lab_pin.sym} 320 4050 0 1 {name=lMZ2NPC_b lab=VDD}
+T {cascode} 640 3990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 4050 0 0 {name=MZ2NNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4020 0 1 {name=lMZ2NNC_d lab=Z2N}
+C {lab_pin.sym} 580 4050 0 0 {name=lMZ2NNC_g lab=vbn}
+C {lab_pin.sym} 620 4080 0 1 {name=lMZ2NNC_s lab=z2n_n}
+C {lab_pin.sym} 620 4050 0 1 {name=lMZ2NNC_b lab=VSS}
+T {sinks I_M3} 940 3990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 4050 0 0 {name=MZ2NN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4020 0 1 {name=lMZ2NN_d lab=z2n_n}
+C {lab_pin.sym} 880 4050 0 0 {name=lMZ2NN_g lab=r2}
+C {lab_pin.sym} 920 4080 0 1 {name=lMZ2NN_s lab=VSS}
+C {lab_pin.sym} 920 4050 0 1 {name=lMZ2NN_b lab=VSS}
