@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists demo test test-trim signoff clean
+.PHONY: all setup netlists demo test test-trim signoff schematics clean
 
 all: netlists
 
@@ -25,7 +25,16 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 	@$(PYTHON) scripts/check_netlist.py $@
 
-demo: netlists
+# Python packages the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
+
+# regenerate the schematics that scripts type out
+schematics:
+	$(PYTHON) xschem/gen/tdac.py xschem/tdac.sch
+	$(PYTHON) xschem/gen/iout.py xschem/iout.sch
+
+demo: setup netlists
 	$(PYTHON) scripts/demo.py
 
 test-trim:
@@ -37,7 +46,7 @@ signoff: netlists
 	  signoff run $$config; \
 	done
 
-test: netlists test-trim signoff
+test: setup netlists test-trim signoff
 
 clean:
 	rm -rf build

@@ -12,6 +12,14 @@ HEADER = ("time_s", "iin_a", "lpo_a")
 MIN_SAMPLES = 64
 MIN_TONE_A = 1e-9
 
+# Nominal lag of the x1-to-LPO path at 1 MHz (z2- loop delay, z1+ copy and
+# output stage), from the typical schematic run; the trim aims this far below -90.
+LPO_LAG_DEG = 5.0
+
+# tester's LPO input, whose own lag is removed as well
+TESTER_LOAD_OHM = 1.0e3
+TESTER_LOAD_F = 2.0e-12
+
 
 class TrimError(Exception):
     pass
@@ -139,6 +147,15 @@ def tone_phase_deg(record, freq=TONE_HZ):
         phases.append(phase)
 
     return _wrap_deg(math.degrees(phases[1] - phases[0]))
+
+
+def load_lag_deg(ohm, farad, freq=TONE_HZ):
+    """Lag of a current read through a resistor shunted by a capacitance"""
+    return math.degrees(math.atan(2 * math.pi * freq * ohm * farad))
+
+
+def trim_lag_deg():
+    return LPO_LAG_DEG + load_lag_deg(TESTER_LOAD_OHM, TESTER_LOAD_F)
 
 
 def percent_per_degree(q=1.0):

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from inspilo.trim import (TONE_HZ, Record, TrimError, TrimResult, percent_per_degree,  # noqa: E402
+from inspilo.trim import (LPO_LAG_DEG, TONE_HZ, load_lag_deg, trim_lag_deg, Record, TrimError, TrimResult, percent_per_degree,  # noqa: E402
                           read_record, search, tone_phase_deg)
 
 CASE_DIR = ROOT / "tests" / "cases" / "trim"
@@ -411,3 +411,11 @@ def test_cases_stay_small():
     size = sum(path.stat().st_size for path in CASE_DIR.rglob("*") if path.is_file())
     print(f"trim cases: {size / 1e6:.2f} MB")
     assert size < 1.5e6
+
+
+def test_load_lag_known_values():
+    # 1 kOhm with 2 pF at 1 MHz lags by atan(0.012566) = 0.720 deg
+    assert load_lag_deg(1e3, 2e-12) == pytest.approx(0.7200, abs=1e-3)
+    assert load_lag_deg(1e3, 4e-12) == pytest.approx(1.4398, abs=1e-3)
+    assert load_lag_deg(1e3, 2e-12, freq=2e6) == pytest.approx(1.4398, abs=1e-3)
+    assert trim_lag_deg() == pytest.approx(LPO_LAG_DEG + 0.7200, abs=1e-3)

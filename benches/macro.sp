@@ -1,0 +1,24 @@
+* Inspilo macro with its supply, reference and code pins
+
+* supply, with an optional power-up ramp
+vsup VDD 0 dc {vdd} ac {vac} pwl(0 {vstart} {tramp} {vdd})
+
+* PTAT reference, 1.00 uA at 27 C, from a quiet rail
+vquiet quiet 0 dc 3.3
+bref quiet IREF i = {iref27}*(temper+273.15)/300.15
+rref IREF 0 50meg
+cref IREF 0 1p
+
+* trim code pins through 1 kOhm, ramping with the supply
+vd0 d0s 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 {vstart*(floor(code/1)-2*floor(code/2))} {tramp} {vdd*(floor(code/1)-2*floor(code/2))})
+vd1 d1s 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 {vstart*(floor(code/2)-2*floor(code/4))} {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
+vd2 d2s 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 {vstart*(floor(code/4)-2*floor(code/8))} {tramp} {vdd*(floor(code/4)-2*floor(code/8))})
+vd3 d3s 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 {vstart*(floor(code/8)-2*floor(code/16))} {tramp} {vdd*(floor(code/8)-2*floor(code/16))})
+vd4 d4s 0 dc {vdd*(floor(code/16)-2*floor(code/32))} pwl(0 {vstart*(floor(code/16)-2*floor(code/32))} {tramp} {vdd*(floor(code/16)-2*floor(code/32))})
+rd0 d0s D0 1k
+rd1 d1s D1 1k
+rd2 d2s D2 1k
+rd3 d3s D3 1k
+rd4 d4s D4 1k
+
+xdut VDD 0 IIN LPO BPO IREF D0 D1 D2 D3 D4 inspilo
