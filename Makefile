@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists demo test test-trim signoff schematics clean
+.PHONY: all setup netlists junctions demo test test-trim signoff schematics clean
 
 all: netlists
 
@@ -46,7 +46,10 @@ signoff: netlists
 	  signoff run $$config; \
 	done
 
-test: setup netlists test-trim signoff
+junctions: netlists
+	$(PYTHON) scripts/check_junctions.py
+
+test: setup netlists junctions test-trim signoff
 
 clean:
 	rm -rf build

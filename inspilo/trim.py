@@ -14,7 +14,7 @@ MIN_TONE_A = 1e-9
 
 # Nominal lag of the x1-to-LPO path at 1 MHz (z2- loop delay, z1+ copy and
 # output stage), from the typical schematic run; the trim aims this far below -90.
-LPO_LAG_DEG = 5.0
+LPO_LAG_DEG = 5.9
 
 # tester's LPO input, whose own lag is removed as well
 TESTER_LOAD_OHM = 1.0e3

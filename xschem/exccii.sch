@@ -47,8 +47,8 @@ C {lab_pin.sym} 900 120 0 1 {name=lRBN2_p lab=rbn}
 C {lab_pin.sym} 900 180 0 1 {name=lRBN2_m lab=vbn}
 
 T {ISET receiver and nmos bias line} 0 330 0 0 0.4 0.4 {}
-T {two units, ISET at VDD-VSG} 40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 450 0 0 {name=MPS l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {two units, L=2u for matching, ISET at VDD-VSG} 40 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 450 0 0 {name=MPS l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=lMPS_s lab=VDD}
 C {lab_pin.sym} -20 450 0 0 {name=lMPS_g lab=ISET}
 C {lab_pin.sym} 20 480 0 1 {name=lMPS_d lab=iset_s}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 280 450 0 0 {name=lMPSC_g lab=vbp}
 C {lab_pin.sym} 320 480 0 1 {name=lMPSC_d lab=ISET}
 C {lab_pin.sym} 320 450 0 1 {name=lMPSC_b lab=VDD}
 T {one unit, ISET/2} 640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 450 0 0 {name=MPB1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 450 0 0 {name=MPB1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=lMPB1_s lab=VDD}
 C {lab_pin.sym} 580 450 0 0 {name=lMPB1_g lab=ISET}
 C {lab_pin.sym} 620 480 0 1 {name=lMPB1_d lab=nbias_p}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1180 450 0 0 {name=lMNB1C_g lab=vbn}
 C {lab_pin.sym} 1220 480 0 1 {name=lMNB1C_s lab=nbias_s}
 C {lab_pin.sym} 1220 450 0 1 {name=lMNB1C_b lab=VSS}
 T {nmos unit, ISET/2} 1540 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 450 0 0 {name=MNB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 450 0 0 {name=MNB1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 1 {name=lMNB1_d lab=nbias_s}
 C {lab_pin.sym} 1480 450 0 0 {name=lMNB1_g lab=nbias}
 C {lab_pin.sym} 1520 480 0 1 {name=lMNB1_s lab=VSS}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1520 450 0 1 {name=lMNB1_b lab=VSS}
 
 T {input branch} 0 780 0 0 0.4 0.4 {}
 T {ISET/2 into N1} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPI l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPI l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=lMPI_s lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=lMPI_g lab=ISET}
 C {lab_pin.sym} 20 930 0 1 {name=lMPI_d lab=in_p}
@@ -97,14 +97,14 @@ C {lab_pin.sym} 320 870 0 1 {name=lMPIC_s lab=in_p}
 C {lab_pin.sym} 280 900 0 0 {name=lMPIC_g lab=vbp}
 C {lab_pin.sym} 320 930 0 1 {name=lMPIC_d lab=n1}
 C {lab_pin.sym} 320 900 0 1 {name=lMPIC_b lab=VDD}
-T {M1: 8 units of 5u/2u, L=2u keeps DIBL off the loop} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M1 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M1: 7 units of 5u/2u, L=2u keeps DIBL off the loop} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M1 l=2u w=35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 1 {name=lM1_d lab=n1}
 C {lab_pin.sym} 580 900 0 0 {name=lM1_g lab=n1}
 C {lab_pin.sym} 620 930 0 1 {name=lM1_s lab=Y}
 C {lab_pin.sym} 620 900 0 1 {name=lM1_b lab=VSS}
-T {M4: 8 units of 7.5u/0.5u, well on Y} 940 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=M4 l=0.5u w=60u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M4: 7 units of 3u/0.5u, well on Y, k matched to the NMOS side} 940 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=M4 l=0.5u w=21u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 870 0 1 {name=lM4_s lab=Y}
 C {lab_pin.sym} 880 900 0 0 {name=lM4_g lab=n4}
 C {lab_pin.sym} 920 930 0 1 {name=lM4_d lab=n4}
@@ -116,21 +116,21 @@ C {lab_pin.sym} 1180 900 0 0 {name=lMNIC_g lab=vbn}
 C {lab_pin.sym} 1220 930 0 1 {name=lMNIC_s lab=in_n}
 C {lab_pin.sym} 1220 900 0 1 {name=lMNIC_b lab=VSS}
 T {ISET/2 sink from N4} 1540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=MNI l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=MNI l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 1 {name=lMNI_d lab=in_n}
 C {lab_pin.sym} 1480 900 0 0 {name=lMNI_g lab=nbias}
 C {lab_pin.sym} 1520 930 0 1 {name=lMNI_s lab=VSS}
 C {lab_pin.sym} 1520 900 0 1 {name=lMNI_b lab=VSS}
 
-T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode on x2} 0 1230 0 0 0.4 0.4 {}
-T {M2: 13 units, 0.94 ISET at IC 0.15} 40 1290 0 0 0.2 0.2 {}
+T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode and the loop delay} 0 1230 0 0 0.4 0.4 {}
+T {M2: 13 units, 0.93 ISET at IC 0.15} 40 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1350 0 0 {name=M2 l=2u w=65u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 1 {name=lM2_d lab=sp1}
 C {lab_pin.sym} -20 1350 0 0 {name=lM2_g lab=n1}
 C {lab_pin.sym} 20 1380 0 1 {name=lM2_s lab=X1}
 C {lab_pin.sym} 20 1350 0 1 {name=lM2_b lab=VSS}
 T {M5: 13 units, well on Y} 340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1350 0 0 {name=M5 l=0.5u w=97.5u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1350 0 0 {name=M5 l=0.5u w=39u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1320 0 1 {name=lM5_s lab=X1}
 C {lab_pin.sym} 280 1350 0 0 {name=lM5_g lab=n4}
 C {lab_pin.sym} 320 1380 0 1 {name=lM5_d lab=sn1}
@@ -142,15 +142,15 @@ C {lab_pin.sym} 580 1350 0 0 {name=lM3_g lab=n1}
 C {lab_pin.sym} 620 1380 0 1 {name=lM3_s lab=X2}
 C {lab_pin.sym} 620 1350 0 1 {name=lM3_b lab=VSS}
 T {M6: 16 units, well on Y} 940 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1350 0 0 {name=M6 l=0.5u w=120u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1350 0 0 {name=M6 l=0.5u w=48u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1320 0 1 {name=lM6_s lab=X2}
 C {lab_pin.sym} 880 1350 0 0 {name=lM6_g lab=n4}
 C {lab_pin.sym} 920 1380 0 1 {name=lM6_d lab=sn2}
 C {lab_pin.sym} 920 1350 0 1 {name=lM6_b lab=Y}
 
-T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=0.5u for speed} 0 1680 0 0 0.4 0.4 {}
+T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=1u trades speed for a 2 % copy mismatch} 0 1680 0 0 0.4 0.4 {}
 T {x1 pmos line} 40 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP1 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=lMP1_s lab=VDD}
 C {lab_pin.sym} -20 1800 0 0 {name=lMP1_g lab=sp1}
 C {lab_pin.sym} 20 1830 0 1 {name=lMP1_d lab=sp1_s}
@@ -168,13 +168,13 @@ C {lab_pin.sym} 580 1800 0 0 {name=lMN1C_g lab=vbn}
 C {lab_pin.sym} 620 1830 0 1 {name=lMN1C_s lab=sn1_s}
 C {lab_pin.sym} 620 1800 0 1 {name=lMN1C_b lab=VSS}
 T {x1 nmos line} 940 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MN1 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 1 {name=lMN1_d lab=sn1_s}
 C {lab_pin.sym} 880 1800 0 0 {name=lMN1_g lab=sn1}
 C {lab_pin.sym} 920 1830 0 1 {name=lMN1_s lab=VSS}
 C {lab_pin.sym} 920 1800 0 1 {name=lMN1_b lab=VSS}
 T {x2 pmos line} 1240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP2 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=lMP2_s lab=VDD}
 C {lab_pin.sym} 1180 1800 0 0 {name=lMP2_g lab=sp2}
 C {lab_pin.sym} 1220 1830 0 1 {name=lMP2_d lab=sp2_s}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1780 1800 0 0 {name=lMN2C_g lab=vbn}
 C {lab_pin.sym} 1820 1830 0 1 {name=lMN2C_s lab=sn2_s}
 C {lab_pin.sym} 1820 1800 0 1 {name=lMN2C_b lab=VSS}
 T {x2 nmos line} 2140 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MN2 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MN2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 1 {name=lMN2_d lab=sn2_s}
 C {lab_pin.sym} 2080 1800 0 0 {name=lMN2_g lab=sn2}
 C {lab_pin.sym} 2120 1830 0 1 {name=lMN2_s lab=VSS}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 2120 1800 0 1 {name=lMN2_b lab=VSS}
 
 T {z1+ into node B, and its copy for LPO: each draws I_x1 from its node} 0 2130 0 0 0.4 0.4 {}
 T {copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MZ1PP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MZ1PP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2220 0 1 {name=lMZ1PP_s lab=VDD}
 C {lab_pin.sym} -20 2250 0 0 {name=lMZ1PP_g lab=sp1}
 C {lab_pin.sym} 20 2280 0 1 {name=lMZ1PP_d lab=z1p_p}
@@ -218,13 +218,13 @@ C {lab_pin.sym} 580 2250 0 0 {name=lMZ1PNC_g lab=vbn}
 C {lab_pin.sym} 620 2280 0 1 {name=lMZ1PNC_s lab=z1p_n}
 C {lab_pin.sym} 620 2250 0 1 {name=lMZ1PNC_b lab=VSS}
 T {copy of the x1 nmos line} 940 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MZ1PN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MZ1PN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2220 0 1 {name=lMZ1PN_d lab=z1p_n}
 C {lab_pin.sym} 880 2250 0 0 {name=lMZ1PN_g lab=sn1}
 C {lab_pin.sym} 920 2280 0 1 {name=lMZ1PN_s lab=VSS}
 C {lab_pin.sym} 920 2250 0 1 {name=lMZ1PN_b lab=VSS}
 T {copy of the x1 pmos line} 1240 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2250 0 0 {name=MZ1LP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2250 0 0 {name=MZ1LP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2220 0 1 {name=lMZ1LP_s lab=VDD}
 C {lab_pin.sym} 1180 2250 0 0 {name=lMZ1LP_g lab=sp1}
 C {lab_pin.sym} 1220 2280 0 1 {name=lMZ1LP_d lab=z1l_p}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1780 2250 0 0 {name=lMZ1LNC_g lab=vbn}
 C {lab_pin.sym} 1820 2280 0 1 {name=lMZ1LNC_s lab=z1l_n}
 C {lab_pin.sym} 1820 2250 0 1 {name=lMZ1LNC_b lab=VSS}
 T {copy of the x1 nmos line} 2140 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2250 0 0 {name=MZ1LN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2250 0 0 {name=MZ1LN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2220 0 1 {name=lMZ1LN_d lab=z1l_n}
 C {lab_pin.sym} 2080 2250 0 0 {name=lMZ1LN_g lab=sn1}
 C {lab_pin.sym} 2120 2280 0 1 {name=lMZ1LN_s lab=VSS}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 2120 2250 0 1 {name=lMZ1LN_b lab=VSS}
 
 T {x1 cross lines: I_M5 onto a pmos line q1, I_M2 onto an nmos line r1} 0 2580 0 0 0.4 0.4 {}
 T {copy of the x1 nmos line} 40 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MX1N l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MX1N l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=lMX1N_d lab=q1_n}
 C {lab_pin.sym} -20 2700 0 0 {name=lMX1N_g lab=sn1}
 C {lab_pin.sym} 20 2730 0 1 {name=lMX1N_s lab=VSS}
@@ -268,13 +268,13 @@ C {lab_pin.sym} 580 2700 0 0 {name=lMQ1C_g lab=vbp}
 C {lab_pin.sym} 620 2730 0 1 {name=lMQ1C_d lab=q1}
 C {lab_pin.sym} 620 2700 0 1 {name=lMQ1C_b lab=VDD}
 T {q1 line, LV cascode diode} 940 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2700 0 0 {name=MQ1 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2700 0 0 {name=MQ1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2670 0 1 {name=lMQ1_s lab=VDD}
 C {lab_pin.sym} 880 2700 0 0 {name=lMQ1_g lab=q1}
 C {lab_pin.sym} 920 2730 0 1 {name=lMQ1_d lab=q1_s}
 C {lab_pin.sym} 920 2700 0 1 {name=lMQ1_b lab=VDD}
 T {copy of the x1 pmos line} 1240 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2700 0 0 {name=MX1P l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2700 0 0 {name=MX1P l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 1 {name=lMX1P_s lab=VDD}
 C {lab_pin.sym} 1180 2700 0 0 {name=lMX1P_g lab=sp1}
 C {lab_pin.sym} 1220 2730 0 1 {name=lMX1P_d lab=r1_p}
@@ -292,15 +292,15 @@ C {lab_pin.sym} 1780 2700 0 0 {name=lMR1C_g lab=vbn}
 C {lab_pin.sym} 1820 2730 0 1 {name=lMR1C_s lab=r1_s}
 C {lab_pin.sym} 1820 2700 0 1 {name=lMR1C_b lab=VSS}
 T {r1 line, LV cascode diode} 2140 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2700 0 0 {name=MR1 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2700 0 0 {name=MR1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2670 0 1 {name=lMR1_d lab=r1_s}
 C {lab_pin.sym} 2080 2700 0 0 {name=lMR1_g lab=r1}
 C {lab_pin.sym} 2120 2730 0 1 {name=lMR1_s lab=VSS}
 C {lab_pin.sym} 2120 2700 0 1 {name=lMR1_b lab=VSS}
 
-T {z1- into node A returns I_x1, z2+ for BPO draws I_x2} 0 3030 0 0 0.4 0.4 {}
+T {z1- into node A returns I_x1, z2+ for BPO draws 0.9 I_x2 to cancel the 10 % band-pass peaking of the loop delay} 0 3030 0 0 0.4 0.4 {}
 T {sources I_M5} 40 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3150 0 0 {name=MZ1NP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3150 0 0 {name=MZ1NP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3120 0 1 {name=lMZ1NP_s lab=VDD}
 C {lab_pin.sym} -20 3150 0 0 {name=lMZ1NP_g lab=q1}
 C {lab_pin.sym} 20 3180 0 1 {name=lMZ1NP_d lab=z1n_p}
@@ -318,13 +318,13 @@ C {lab_pin.sym} 580 3150 0 0 {name=lMZ1NNC_g lab=vbn}
 C {lab_pin.sym} 620 3180 0 1 {name=lMZ1NNC_s lab=z1n_n}
 C {lab_pin.sym} 620 3150 0 1 {name=lMZ1NNC_b lab=VSS}
 T {sinks I_M2} 940 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 3150 0 0 {name=MZ1NN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3150 0 0 {name=MZ1NN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3120 0 1 {name=lMZ1NN_d lab=z1n_n}
 C {lab_pin.sym} 880 3150 0 0 {name=lMZ1NN_g lab=r1}
 C {lab_pin.sym} 920 3180 0 1 {name=lMZ1NN_s lab=VSS}
 C {lab_pin.sym} 920 3150 0 1 {name=lMZ1NN_b lab=VSS}
-T {copy of the x2 pmos line} 1240 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3150 0 0 {name=MZ2PP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.9 copy of the x2 pmos line} 1240 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3150 0 0 {name=MZ2PP l=1u w=7.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3120 0 1 {name=lMZ2PP_s lab=VDD}
 C {lab_pin.sym} 1180 3150 0 0 {name=lMZ2PP_g lab=sp2}
 C {lab_pin.sym} 1220 3180 0 1 {name=lMZ2PP_d lab=z2p_p}
@@ -341,8 +341,8 @@ C {lab_pin.sym} 1820 3120 0 1 {name=lMZ2PNC_d lab=Z2P}
 C {lab_pin.sym} 1780 3150 0 0 {name=lMZ2PNC_g lab=vbn}
 C {lab_pin.sym} 1820 3180 0 1 {name=lMZ2PNC_s lab=z2p_n}
 C {lab_pin.sym} 1820 3150 0 1 {name=lMZ2PNC_b lab=VSS}
-T {copy of the x2 nmos line} 2140 3090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3150 0 0 {name=MZ2PN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.9 copy of the x2 nmos line} 2140 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3150 0 0 {name=MZ2PN l=1u w=3.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3120 0 1 {name=lMZ2PN_d lab=z2p_n}
 C {lab_pin.sym} 2080 3150 0 0 {name=lMZ2PN_g lab=sn2}
 C {lab_pin.sym} 2120 3180 0 1 {name=lMZ2PN_s lab=VSS}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 2120 3150 0 1 {name=lMZ2PN_b lab=VSS}
 
 T {x2 cross lines} 0 3480 0 0 0.4 0.4 {}
 T {copy of the x2 nmos line} 40 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MX2N l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MX2N l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=lMX2N_d lab=q2_n}
 C {lab_pin.sym} -20 3600 0 0 {name=lMX2N_g lab=sn2}
 C {lab_pin.sym} 20 3630 0 1 {name=lMX2N_s lab=VSS}
@@ -368,13 +368,13 @@ C {lab_pin.sym} 580 3600 0 0 {name=lMQ2C_g lab=vbp}
 C {lab_pin.sym} 620 3630 0 1 {name=lMQ2C_d lab=q2}
 C {lab_pin.sym} 620 3600 0 1 {name=lMQ2C_b lab=VDD}
 T {q2 line, LV cascode diode} 940 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 3600 0 0 {name=MQ2 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 3600 0 0 {name=MQ2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3570 0 1 {name=lMQ2_s lab=VDD}
 C {lab_pin.sym} 880 3600 0 0 {name=lMQ2_g lab=q2}
 C {lab_pin.sym} 920 3630 0 1 {name=lMQ2_d lab=q2_s}
 C {lab_pin.sym} 920 3600 0 1 {name=lMQ2_b lab=VDD}
 T {copy of the x2 pmos line} 1240 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3600 0 0 {name=MX2P l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3600 0 0 {name=MX2P l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3570 0 1 {name=lMX2P_s lab=VDD}
 C {lab_pin.sym} 1180 3600 0 0 {name=lMX2P_g lab=sp2}
 C {lab_pin.sym} 1220 3630 0 1 {name=lMX2P_d lab=r2_p}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1780 3600 0 0 {name=lMR2C_g lab=vbn}
 C {lab_pin.sym} 1820 3630 0 1 {name=lMR2C_s lab=r2_s}
 C {lab_pin.sym} 1820 3600 0 1 {name=lMR2C_b lab=VSS}
 T {r2 line, LV cascode diode} 2140 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3600 0 0 {name=MR2 l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3600 0 0 {name=MR2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3570 0 1 {name=lMR2_d lab=r2_s}
 C {lab_pin.sym} 2080 3600 0 0 {name=lMR2_g lab=r2}
 C {lab_pin.sym} 2120 3630 0 1 {name=lMR2_s lab=VSS}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 2120 3600 0 1 {name=lMR2_b lab=VSS}
 
 T {z2- into node A returns I_x2} 0 3930 0 0 0.4 0.4 {}
 T {sources I_M6} 40 3990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4050 0 0 {name=MZ2NP l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4050 0 0 {name=MZ2NP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4020 0 1 {name=lMZ2NP_s lab=VDD}
 C {lab_pin.sym} -20 4050 0 0 {name=lMZ2NP_g lab=q2}
 C {lab_pin.sym} 20 4080 0 1 {name=lMZ2NP_d lab=z2n_p}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 580 4050 0 0 {name=lMZ2NNC_g lab=vbn}
 C {lab_pin.sym} 620 4080 0 1 {name=lMZ2NNC_s lab=z2n_n}
 C {lab_pin.sym} 620 4050 0 1 {name=lMZ2NNC_b lab=VSS}
 T {sinks I_M3} 940 3990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 4050 0 0 {name=MZ2NN l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 4050 0 0 {name=MZ2NN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 4020 0 1 {name=lMZ2NN_d lab=z2n_n}
 C {lab_pin.sym} 880 4050 0 0 {name=lMZ2NN_g lab=r2}
 C {lab_pin.sym} 920 4080 0 1 {name=lMZ2NN_s lab=VSS}
