@@ -36,20 +36,21 @@ First review
      - Rx law n UT / (2 Iq) instead of UT / (2 k Iq), so the centre of f0 is wrong and range_low
        fails.
      - serious
-     - C and the DAC unit were chosen from the first tt run: 27.6 pF a side puts mid code at
-       1030.8 kHz at tt.
+     - C and the DAC unit were chosen from tt runs of the macro: 28.4 pF a side puts mid code
+       at 1034.9 kHz at tt.
      - range at all
    * - R4
      - Lag from x1 to the LPO pin moves the trimmed f0 by 0.87 % per degree.
      - serious
-     - The trim subtracts the nominal lag (5.0 degrees at tt, plus 0.72 degrees of tester
+     - The trim subtracts the nominal lag (5.9 degrees at tt, plus 0.72 degrees of tester
        load), f0 is read from the BPO peak, and the trim bench prints lp_lag_deg.
      - trim at all (f0_khz, lp_lag_deg)
    * - R5
      - Loop delay lowers 1/Q by w0 tau: Q 1.14 and a +1.1 dB band-pass peak.
      - serious
-     - Smaller followers, L = 0.5 um mirror mains with wide L = 1 um cascodes, and the x1 to x2
-       ratio set to 13 to 16 from simulation. See D3 for the follower drain cascodes.
+     - Smaller followers, wide L = 1 um cascodes, the x1 to x2 ratio set to 13 to 16 from
+       simulation, and the BPO copy at 0.9 to take out the peaking. See D3 for the follower
+       drain cascodes.
      - trim (q), func (pilot_gain_db) and step at all
    * - R6
      - No headroom at ss_cold: stacked-diode mirrors put the follower drains below their
@@ -99,7 +100,7 @@ Second review
      - The z2- delay puts x1 itself at about -92 degrees at f0, which biases the trimmed f0 high.
      - serious
      - The nominal lag that the trim removes is measured on the whole macro at the pin, so it
-       contains the z2- delay. The spread across corners is 4.9 to 5.5 degrees.
+       contains the z2- delay. The trim bench prints the lag at every corner.
      - trim at all (lp_lag_deg, f0_khz)
    * - S2
      - f0 and supply rejection pass on schematics although the specification wants them
@@ -160,3 +161,15 @@ Design changes from simulation
      - Not built. The follower drains sit on the sensing lines, and the delay they add is
        trimmed out by the branch ratio and the trim's lag.
      - trim (q) and func at all
+   * - D4
+     - Mirror mismatch at L = 0.5 um spread Q after trim from 0.85 to 1.20 over 20 samples, and
+       three samples had no bracketing code.
+     - serious
+     - Signal mirrors at L = 1 um and bias mirrors at L = 2 um.
+     - trim at tt, 20 mismatch samples (q_trimmed_mismatch)
+   * - D5
+     - The NMOS followers (k about 0.73) and PMOS followers (k about 0.88) had unequal slopes,
+       which gave 1.04 % of second harmonic at ss_cold.
+     - serious
+     - PMOS follower units narrowed from 7.5 um to 3 um.
+     - thd at ss_cold
