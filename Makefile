@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists junctions demo test test-trim signoff schematics clean
+.PHONY: all setup netlists junctions demo drift test test-trim signoff schematics clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ schematics:
 
 demo: setup netlists
 	$(PYTHON) scripts/demo.py
+
+# f0 of the 27 C code at -40, 27 and 85 C
+drift: setup netlists
+	$(PYTHON) scripts/drift.py
 
 test-trim:
 	$(PYTHON) -m pytest -q tests

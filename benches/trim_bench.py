@@ -64,7 +64,6 @@ def record(code):
               f"iin 0 src dc {TRIM_DC} sin({TRIM_DC} {TONE_PEAK} {trim.TONE_HZ} 0 0 0)")
     control = (f"tran 2n {SETTLE + RECORD}\n"
                f"linearize i(vsense) i(vlpo)\n"
-               f"let t = time\n"
                f"wrdata {name}.dat i(vsense) i(vlpo)")
     simulate(name, deck(f"trim record at code {code}", code, source, control, "tester.sp"))
     data = np.loadtxt(RUN / f"{name}.dat")

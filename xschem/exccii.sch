@@ -65,7 +65,7 @@ C {lab_pin.sym} 620 420 0 1 {name=lMPB1_s lab=VDD}
 C {lab_pin.sym} 580 450 0 0 {name=lMPB1_g lab=ISET}
 C {lab_pin.sym} 620 480 0 1 {name=lMPB1_d lab=nbias_p}
 C {lab_pin.sym} 620 450 0 1 {name=lMPB1_b lab=VDD}
-T {cascode} 940 390 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 940 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 450 0 0 {name=MPB1C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 1 {name=lMPB1C_s lab=nbias_p}
 C {lab_pin.sym} 880 450 0 0 {name=lMPB1C_g lab=vbp}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 870 0 1 {name=lMPI_s lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=lMPI_g lab=ISET}
 C {lab_pin.sym} 20 930 0 1 {name=lMPI_d lab=in_p}
 C {lab_pin.sym} 20 900 0 1 {name=lMPI_b lab=VDD}
-T {cascode} 340 840 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPIC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 1 {name=lMPIC_s lab=in_p}
 C {lab_pin.sym} 280 900 0 0 {name=lMPIC_g lab=vbp}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 920 870 0 1 {name=lM4_s lab=Y}
 C {lab_pin.sym} 880 900 0 0 {name=lM4_g lab=n4}
 C {lab_pin.sym} 920 930 0 1 {name=lM4_d lab=n4}
 C {lab_pin.sym} 920 900 0 1 {name=lM4_b lab=Y}
-T {cascode} 1240 840 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNIC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=lMNIC_d lab=n4}
 C {lab_pin.sym} 1180 900 0 0 {name=lMNIC_g lab=vbn}
@@ -149,49 +149,49 @@ C {lab_pin.sym} 920 1380 0 1 {name=lM6_d lab=sn2}
 C {lab_pin.sym} 920 1350 0 1 {name=lM6_b lab=Y}
 
 T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=1u trades speed for a 2 % copy mismatch} 0 1680 0 0 0.4 0.4 {}
-T {x1 pmos line} 40 1740 0 0 0.2 0.2 {}
+T {x1 pmos line, 2 x 4u/1u at 0.3 V overdrive} 40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=lMP1_s lab=VDD}
 C {lab_pin.sym} -20 1800 0 0 {name=lMP1_g lab=sp1}
 C {lab_pin.sym} 20 1830 0 1 {name=lMP1_d lab=sp1_s}
 C {lab_pin.sym} 20 1800 0 1 {name=lMP1_b lab=VDD}
-T {cascode} 340 1740 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1800 0 0 {name=MP1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=lMP1C_s lab=sp1_s}
 C {lab_pin.sym} 280 1800 0 0 {name=lMP1C_g lab=vbp}
 C {lab_pin.sym} 320 1830 0 1 {name=lMP1C_d lab=sp1}
 C {lab_pin.sym} 320 1800 0 1 {name=lMP1C_b lab=VDD}
-T {cascode} 640 1740 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MN1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=lMN1C_d lab=sn1}
 C {lab_pin.sym} 580 1800 0 0 {name=lMN1C_g lab=vbn}
 C {lab_pin.sym} 620 1830 0 1 {name=lMN1C_s lab=sn1_s}
 C {lab_pin.sym} 620 1800 0 1 {name=lMN1C_b lab=VSS}
-T {x1 nmos line} 940 1740 0 0 0.2 0.2 {}
+T {x1 nmos line, 2 x 2u/1u at 0.3 V overdrive} 940 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 1 {name=lMN1_d lab=sn1_s}
 C {lab_pin.sym} 880 1800 0 0 {name=lMN1_g lab=sn1}
 C {lab_pin.sym} 920 1830 0 1 {name=lMN1_s lab=VSS}
 C {lab_pin.sym} 920 1800 0 1 {name=lMN1_b lab=VSS}
-T {x2 pmos line} 1240 1740 0 0 0.2 0.2 {}
+T {x2 pmos line, as x1} 1240 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=lMP2_s lab=VDD}
 C {lab_pin.sym} 1180 1800 0 0 {name=lMP2_g lab=sp2}
 C {lab_pin.sym} 1220 1830 0 1 {name=lMP2_d lab=sp2_s}
 C {lab_pin.sym} 1220 1800 0 1 {name=lMP2_b lab=VDD}
-T {cascode} 1540 1740 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1540 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MP2C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1770 0 1 {name=lMP2C_s lab=sp2_s}
 C {lab_pin.sym} 1480 1800 0 0 {name=lMP2C_g lab=vbp}
 C {lab_pin.sym} 1520 1830 0 1 {name=lMP2C_d lab=sp2}
 C {lab_pin.sym} 1520 1800 0 1 {name=lMP2C_b lab=VDD}
-T {cascode} 1840 1740 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1840 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MN2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 1 {name=lMN2C_d lab=sn2}
 C {lab_pin.sym} 1780 1800 0 0 {name=lMN2C_g lab=vbn}
 C {lab_pin.sym} 1820 1830 0 1 {name=lMN2C_s lab=sn2_s}
 C {lab_pin.sym} 1820 1800 0 1 {name=lMN2C_b lab=VSS}
-T {x2 nmos line} 2140 1740 0 0 0.2 0.2 {}
+T {x2 nmos line, as x1} 2140 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MN2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 1 {name=lMN2_d lab=sn2_s}
 C {lab_pin.sym} 2080 1800 0 0 {name=lMN2_g lab=sn2}
@@ -199,49 +199,49 @@ C {lab_pin.sym} 2120 1830 0 1 {name=lMN2_s lab=VSS}
 C {lab_pin.sym} 2120 1800 0 1 {name=lMN2_b lab=VSS}
 
 T {z1+ into node B, and its copy for LPO: each draws I_x1 from its node} 0 2130 0 0 0.4 0.4 {}
-T {copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
+T {1:1 copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MZ1PP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2220 0 1 {name=lMZ1PP_s lab=VDD}
 C {lab_pin.sym} -20 2250 0 0 {name=lMZ1PP_g lab=sp1}
 C {lab_pin.sym} 20 2280 0 1 {name=lMZ1PP_d lab=z1p_p}
 C {lab_pin.sym} 20 2250 0 1 {name=lMZ1PP_b lab=VDD}
-T {cascode} 340 2190 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2250 0 0 {name=MZ1PPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2220 0 1 {name=lMZ1PPC_s lab=z1p_p}
 C {lab_pin.sym} 280 2250 0 0 {name=lMZ1PPC_g lab=vbp}
 C {lab_pin.sym} 320 2280 0 1 {name=lMZ1PPC_d lab=Z1P}
 C {lab_pin.sym} 320 2250 0 1 {name=lMZ1PPC_b lab=VDD}
-T {cascode} 640 2190 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2250 0 0 {name=MZ1PNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2220 0 1 {name=lMZ1PNC_d lab=Z1P}
 C {lab_pin.sym} 580 2250 0 0 {name=lMZ1PNC_g lab=vbn}
 C {lab_pin.sym} 620 2280 0 1 {name=lMZ1PNC_s lab=z1p_n}
 C {lab_pin.sym} 620 2250 0 1 {name=lMZ1PNC_b lab=VSS}
-T {copy of the x1 nmos line} 940 2190 0 0 0.2 0.2 {}
+T {1:1 copy of the x1 nmos line} 940 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MZ1PN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2220 0 1 {name=lMZ1PN_d lab=z1p_n}
 C {lab_pin.sym} 880 2250 0 0 {name=lMZ1PN_g lab=sn1}
 C {lab_pin.sym} 920 2280 0 1 {name=lMZ1PN_s lab=VSS}
 C {lab_pin.sym} 920 2250 0 1 {name=lMZ1PN_b lab=VSS}
-T {copy of the x1 pmos line} 1240 2190 0 0 0.2 0.2 {}
+T {1:1 copy of the x1 pmos line} 1240 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2250 0 0 {name=MZ1LP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2220 0 1 {name=lMZ1LP_s lab=VDD}
 C {lab_pin.sym} 1180 2250 0 0 {name=lMZ1LP_g lab=sp1}
 C {lab_pin.sym} 1220 2280 0 1 {name=lMZ1LP_d lab=z1l_p}
 C {lab_pin.sym} 1220 2250 0 1 {name=lMZ1LP_b lab=VDD}
-T {cascode} 1540 2190 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1540 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MZ1LPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2220 0 1 {name=lMZ1LPC_s lab=z1l_p}
 C {lab_pin.sym} 1480 2250 0 0 {name=lMZ1LPC_g lab=vbp}
 C {lab_pin.sym} 1520 2280 0 1 {name=lMZ1LPC_d lab=Z1L}
 C {lab_pin.sym} 1520 2250 0 1 {name=lMZ1LPC_b lab=VDD}
-T {cascode} 1840 2190 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1840 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2250 0 0 {name=MZ1LNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2220 0 1 {name=lMZ1LNC_d lab=Z1L}
 C {lab_pin.sym} 1780 2250 0 0 {name=lMZ1LNC_g lab=vbn}
 C {lab_pin.sym} 1820 2280 0 1 {name=lMZ1LNC_s lab=z1l_n}
 C {lab_pin.sym} 1820 2250 0 1 {name=lMZ1LNC_b lab=VSS}
-T {copy of the x1 nmos line} 2140 2190 0 0 0.2 0.2 {}
+T {1:1 copy of the x1 nmos line} 2140 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2250 0 0 {name=MZ1LN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2220 0 1 {name=lMZ1LN_d lab=z1l_n}
 C {lab_pin.sym} 2080 2250 0 0 {name=lMZ1LN_g lab=sn1}
@@ -249,49 +249,49 @@ C {lab_pin.sym} 2120 2280 0 1 {name=lMZ1LN_s lab=VSS}
 C {lab_pin.sym} 2120 2250 0 1 {name=lMZ1LN_b lab=VSS}
 
 T {x1 cross lines: I_M5 onto a pmos line q1, I_M2 onto an nmos line r1} 0 2580 0 0 0.4 0.4 {}
-T {copy of the x1 nmos line} 40 2640 0 0 0.2 0.2 {}
+T {1:1 copy of the x1 nmos line} 40 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MX1N l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=lMX1N_d lab=q1_n}
 C {lab_pin.sym} -20 2700 0 0 {name=lMX1N_g lab=sn1}
 C {lab_pin.sym} 20 2730 0 1 {name=lMX1N_s lab=VSS}
 C {lab_pin.sym} 20 2700 0 1 {name=lMX1N_b lab=VSS}
-T {cascode} 340 2640 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2700 0 0 {name=MX1NC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2670 0 1 {name=lMX1NC_d lab=q1}
 C {lab_pin.sym} 280 2700 0 0 {name=lMX1NC_g lab=vbn}
 C {lab_pin.sym} 320 2730 0 1 {name=lMX1NC_s lab=q1_n}
 C {lab_pin.sym} 320 2700 0 1 {name=lMX1NC_b lab=VSS}
-T {cascode} 640 2640 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2700 0 0 {name=MQ1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2670 0 1 {name=lMQ1C_s lab=q1_s}
 C {lab_pin.sym} 580 2700 0 0 {name=lMQ1C_g lab=vbp}
 C {lab_pin.sym} 620 2730 0 1 {name=lMQ1C_d lab=q1}
 C {lab_pin.sym} 620 2700 0 1 {name=lMQ1C_b lab=VDD}
-T {q1 line, LV cascode diode} 940 2640 0 0 0.2 0.2 {}
+T {q1 line, LV cascode diode, as the x1 pmos line} 940 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2700 0 0 {name=MQ1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2670 0 1 {name=lMQ1_s lab=VDD}
 C {lab_pin.sym} 880 2700 0 0 {name=lMQ1_g lab=q1}
 C {lab_pin.sym} 920 2730 0 1 {name=lMQ1_d lab=q1_s}
 C {lab_pin.sym} 920 2700 0 1 {name=lMQ1_b lab=VDD}
-T {copy of the x1 pmos line} 1240 2640 0 0 0.2 0.2 {}
+T {1:1 copy of the x1 pmos line} 1240 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2700 0 0 {name=MX1P l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 1 {name=lMX1P_s lab=VDD}
 C {lab_pin.sym} 1180 2700 0 0 {name=lMX1P_g lab=sp1}
 C {lab_pin.sym} 1220 2730 0 1 {name=lMX1P_d lab=r1_p}
 C {lab_pin.sym} 1220 2700 0 1 {name=lMX1P_b lab=VDD}
-T {cascode} 1540 2640 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1540 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2700 0 0 {name=MX1PC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2670 0 1 {name=lMX1PC_s lab=r1_p}
 C {lab_pin.sym} 1480 2700 0 0 {name=lMX1PC_g lab=vbp}
 C {lab_pin.sym} 1520 2730 0 1 {name=lMX1PC_d lab=r1}
 C {lab_pin.sym} 1520 2700 0 1 {name=lMX1PC_b lab=VDD}
-T {cascode} 1840 2640 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1840 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2700 0 0 {name=MR1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2670 0 1 {name=lMR1C_d lab=r1}
 C {lab_pin.sym} 1780 2700 0 0 {name=lMR1C_g lab=vbn}
 C {lab_pin.sym} 1820 2730 0 1 {name=lMR1C_s lab=r1_s}
 C {lab_pin.sym} 1820 2700 0 1 {name=lMR1C_b lab=VSS}
-T {r1 line, LV cascode diode} 2140 2640 0 0 0.2 0.2 {}
+T {r1 line, LV cascode diode, as the x1 nmos line} 2140 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2700 0 0 {name=MR1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2670 0 1 {name=lMR1_d lab=r1_s}
 C {lab_pin.sym} 2080 2700 0 0 {name=lMR1_g lab=r1}
@@ -299,25 +299,25 @@ C {lab_pin.sym} 2120 2730 0 1 {name=lMR1_s lab=VSS}
 C {lab_pin.sym} 2120 2700 0 1 {name=lMR1_b lab=VSS}
 
 T {z1- into node A returns I_x1, z2+ for BPO draws 0.9 I_x2 to cancel the 10 % band-pass peaking of the loop delay} 0 3030 0 0 0.4 0.4 {}
-T {sources I_M5} 40 3090 0 0 0.2 0.2 {}
+T {1:1, sources I_M5} 40 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3150 0 0 {name=MZ1NP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3120 0 1 {name=lMZ1NP_s lab=VDD}
 C {lab_pin.sym} -20 3150 0 0 {name=lMZ1NP_g lab=q1}
 C {lab_pin.sym} 20 3180 0 1 {name=lMZ1NP_d lab=z1n_p}
 C {lab_pin.sym} 20 3150 0 1 {name=lMZ1NP_b lab=VDD}
-T {cascode} 340 3090 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3150 0 0 {name=MZ1NPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3120 0 1 {name=lMZ1NPC_s lab=z1n_p}
 C {lab_pin.sym} 280 3150 0 0 {name=lMZ1NPC_g lab=vbp}
 C {lab_pin.sym} 320 3180 0 1 {name=lMZ1NPC_d lab=Z1N}
 C {lab_pin.sym} 320 3150 0 1 {name=lMZ1NPC_b lab=VDD}
-T {cascode} 640 3090 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3150 0 0 {name=MZ1NNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3120 0 1 {name=lMZ1NNC_d lab=Z1N}
 C {lab_pin.sym} 580 3150 0 0 {name=lMZ1NNC_g lab=vbn}
 C {lab_pin.sym} 620 3180 0 1 {name=lMZ1NNC_s lab=z1n_n}
 C {lab_pin.sym} 620 3150 0 1 {name=lMZ1NNC_b lab=VSS}
-T {sinks I_M2} 940 3090 0 0 0.2 0.2 {}
+T {1:1, sinks I_M2} 940 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3150 0 0 {name=MZ1NN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3120 0 1 {name=lMZ1NN_d lab=z1n_n}
 C {lab_pin.sym} 880 3150 0 0 {name=lMZ1NN_g lab=r1}
@@ -329,13 +329,13 @@ C {lab_pin.sym} 1220 3120 0 1 {name=lMZ2PP_s lab=VDD}
 C {lab_pin.sym} 1180 3150 0 0 {name=lMZ2PP_g lab=sp2}
 C {lab_pin.sym} 1220 3180 0 1 {name=lMZ2PP_d lab=z2p_p}
 C {lab_pin.sym} 1220 3150 0 1 {name=lMZ2PP_b lab=VDD}
-T {cascode} 1540 3090 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1540 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3150 0 0 {name=MZ2PPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3120 0 1 {name=lMZ2PPC_s lab=z2p_p}
 C {lab_pin.sym} 1480 3150 0 0 {name=lMZ2PPC_g lab=vbp}
 C {lab_pin.sym} 1520 3180 0 1 {name=lMZ2PPC_d lab=Z2P}
 C {lab_pin.sym} 1520 3150 0 1 {name=lMZ2PPC_b lab=VDD}
-T {cascode} 1840 3090 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1840 3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3150 0 0 {name=MZ2PNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 3120 0 1 {name=lMZ2PNC_d lab=Z2P}
 C {lab_pin.sym} 1780 3150 0 0 {name=lMZ2PNC_g lab=vbn}
@@ -349,49 +349,49 @@ C {lab_pin.sym} 2120 3180 0 1 {name=lMZ2PN_s lab=VSS}
 C {lab_pin.sym} 2120 3150 0 1 {name=lMZ2PN_b lab=VSS}
 
 T {x2 cross lines} 0 3480 0 0 0.4 0.4 {}
-T {copy of the x2 nmos line} 40 3540 0 0 0.2 0.2 {}
+T {1:1 copy of the x2 nmos line} 40 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MX2N l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=lMX2N_d lab=q2_n}
 C {lab_pin.sym} -20 3600 0 0 {name=lMX2N_g lab=sn2}
 C {lab_pin.sym} 20 3630 0 1 {name=lMX2N_s lab=VSS}
 C {lab_pin.sym} 20 3600 0 1 {name=lMX2N_b lab=VSS}
-T {cascode} 340 3540 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3600 0 0 {name=MX2NC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3570 0 1 {name=lMX2NC_d lab=q2}
 C {lab_pin.sym} 280 3600 0 0 {name=lMX2NC_g lab=vbn}
 C {lab_pin.sym} 320 3630 0 1 {name=lMX2NC_s lab=q2_n}
 C {lab_pin.sym} 320 3600 0 1 {name=lMX2NC_b lab=VSS}
-T {cascode} 640 3540 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 3600 0 0 {name=MQ2C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3570 0 1 {name=lMQ2C_s lab=q2_s}
 C {lab_pin.sym} 580 3600 0 0 {name=lMQ2C_g lab=vbp}
 C {lab_pin.sym} 620 3630 0 1 {name=lMQ2C_d lab=q2}
 C {lab_pin.sym} 620 3600 0 1 {name=lMQ2C_b lab=VDD}
-T {q2 line, LV cascode diode} 940 3540 0 0 0.2 0.2 {}
+T {q2 line, LV cascode diode, as the x1 pmos line} 940 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 3600 0 0 {name=MQ2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3570 0 1 {name=lMQ2_s lab=VDD}
 C {lab_pin.sym} 880 3600 0 0 {name=lMQ2_g lab=q2}
 C {lab_pin.sym} 920 3630 0 1 {name=lMQ2_d lab=q2_s}
 C {lab_pin.sym} 920 3600 0 1 {name=lMQ2_b lab=VDD}
-T {copy of the x2 pmos line} 1240 3540 0 0 0.2 0.2 {}
+T {1:1 copy of the x2 pmos line} 1240 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3600 0 0 {name=MX2P l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3570 0 1 {name=lMX2P_s lab=VDD}
 C {lab_pin.sym} 1180 3600 0 0 {name=lMX2P_g lab=sp2}
 C {lab_pin.sym} 1220 3630 0 1 {name=lMX2P_d lab=r2_p}
 C {lab_pin.sym} 1220 3600 0 1 {name=lMX2P_b lab=VDD}
-T {cascode} 1540 3540 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1540 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3600 0 0 {name=MX2PC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3570 0 1 {name=lMX2PC_s lab=r2_p}
 C {lab_pin.sym} 1480 3600 0 0 {name=lMX2PC_g lab=vbp}
 C {lab_pin.sym} 1520 3630 0 1 {name=lMX2PC_d lab=r2}
 C {lab_pin.sym} 1520 3600 0 1 {name=lMX2PC_b lab=VDD}
-T {cascode} 1840 3540 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1840 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3600 0 0 {name=MR2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 3570 0 1 {name=lMR2C_d lab=r2}
 C {lab_pin.sym} 1780 3600 0 0 {name=lMR2C_g lab=vbn}
 C {lab_pin.sym} 1820 3630 0 1 {name=lMR2C_s lab=r2_s}
 C {lab_pin.sym} 1820 3600 0 1 {name=lMR2C_b lab=VSS}
-T {r2 line, LV cascode diode} 2140 3540 0 0 0.2 0.2 {}
+T {r2 line, LV cascode diode, as the x1 nmos line} 2140 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3600 0 0 {name=MR2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 3570 0 1 {name=lMR2_d lab=r2_s}
 C {lab_pin.sym} 2080 3600 0 0 {name=lMR2_g lab=r2}
@@ -399,25 +399,25 @@ C {lab_pin.sym} 2120 3630 0 1 {name=lMR2_s lab=VSS}
 C {lab_pin.sym} 2120 3600 0 1 {name=lMR2_b lab=VSS}
 
 T {z2- into node A returns I_x2} 0 3930 0 0 0.4 0.4 {}
-T {sources I_M6} 40 3990 0 0 0.2 0.2 {}
+T {1:1, sources I_M6} 40 3990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4050 0 0 {name=MZ2NP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4020 0 1 {name=lMZ2NP_s lab=VDD}
 C {lab_pin.sym} -20 4050 0 0 {name=lMZ2NP_g lab=q2}
 C {lab_pin.sym} 20 4080 0 1 {name=lMZ2NP_d lab=z2n_p}
 C {lab_pin.sym} 20 4050 0 1 {name=lMZ2NP_b lab=VDD}
-T {cascode} 340 3990 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 3990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 4050 0 0 {name=MZ2NPC l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 4020 0 1 {name=lMZ2NPC_s lab=z2n_p}
 C {lab_pin.sym} 280 4050 0 0 {name=lMZ2NPC_g lab=vbp}
 C {lab_pin.sym} 320 4080 0 1 {name=lMZ2NPC_d lab=Z2N}
 C {lab_pin.sym} 320 4050 0 1 {name=lMZ2NPC_b lab=VDD}
-T {cascode} 640 3990 0 0 0.2 0.2 {}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 3990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 4050 0 0 {name=MZ2NNC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4020 0 1 {name=lMZ2NNC_d lab=Z2N}
 C {lab_pin.sym} 580 4050 0 0 {name=lMZ2NNC_g lab=vbn}
 C {lab_pin.sym} 620 4080 0 1 {name=lMZ2NNC_s lab=z2n_n}
 C {lab_pin.sym} 620 4050 0 1 {name=lMZ2NNC_b lab=VSS}
-T {sinks I_M3} 940 3990 0 0 0.2 0.2 {}
+T {1:1, sinks I_M3} 940 3990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 4050 0 0 {name=MZ2NN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 4020 0 1 {name=lMZ2NN_d lab=z2n_n}
 C {lab_pin.sym} 880 4050 0 0 {name=lMZ2NN_g lab=r2}

@@ -105,7 +105,9 @@ after the production trim, with the part judged at 0 and at 1 uA of input DC.
 The trim chose code 14 at tt, 25 at ss_cold and 6 at ff_hot, and codes 11 to 17 over the
 mismatch samples. Mid-code f0 before trim is 1034.9 kHz at tt, 883.2 kHz at ss_cold and
 1188.1 kHz at ff_hot (range bench, schematic). The LPO lag at the trimmed f0 is 5.7 to 6.3
-degrees over the three corners (trim bench). The frequency response at tt is in
+degrees over the three corners (trim bench). The code trimmed at tt (14) gives 969.0 kHz at
+-40 C, 1003.4 kHz at 27 C and 1018.9 kHz at 85 C (`make drift`, tt, 3.3 V, schematic), so a
+part trimmed once at 27 C drifts by -3.4 % and +1.5 %. The frequency response at tt is in
 `doc/response.png`, made by `make demo` from the schematic.
 
 These figures are not a sign-off: f0 and supply rejection must still be confirmed on the
@@ -122,6 +124,7 @@ on the pending list.
 | command | what it does |
 |---|---|
 | `make demo` | installs the Python packages, netlists the leaves and plots the BPO and LPO responses at tt to `doc/response.png` |
+| `make drift` | reports f0 of the 27 C trim code at -40, 27 and 85 C |
 | `make test` | installs the Python packages, netlists the leaves, checks the junction areas that ngspice sees, runs the trim tests, then `signoff run` on each configuration in `signoff/` |
 
 `make test` takes about 7 minutes on 8 cores. While you design, run one bench at one corner
