@@ -9,25 +9,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from inspilo import trim  # noqa: E402
+from macro_ac import write_spiceinit  # noqa: E402
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 TRIM_DC = 0.5e-6
 TONE_PEAK = 0.5e-6
 SETTLE = 5e-6
 RECORD = 4e-6
-
-
-def write_spiceinit():
-    osdi = PDK / "libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {ROOT} )"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def deck(title, code, source, control, environment="env.sp"):
@@ -109,7 +103,7 @@ def sweep(code, dc):
 
 
 def main():
-    write_spiceinit()
+    write_spiceinit(RUN)
     print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     try:
         result = trim.search(record, lag_deg=trim.trim_lag_deg(), log=lambda text: print("  " + text))

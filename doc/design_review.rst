@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design, by reviewers who had only the requirements and the
 plan. Their findings are kept below with the fix that the design carries and the run that would
 fail if the fault came back. The bench names are those of ``signoff/inspilo.toml``, and a
-corner of ``all`` means tt, ss_cold and ff_hot. Findings D1 to D3 came from the first
+corner of ``all`` means tt, ss_cold and ff_hot. Figures in the fixes come from schematic runs, and the
+reviewers' own figures are hand estimates. Findings D1 to D5 came from the first
 simulations of the EX-CCCII and changed the plan, so they are listed in the same form.
 
 First review
@@ -37,7 +38,7 @@ First review
        fails.
      - serious
      - C and the DAC unit were chosen from tt runs of the macro: 28.4 pF a side puts mid code
-       at 1034.9 kHz at tt.
+       at 1034.9 kHz at tt (range bench, schematic).
      - range at all
    * - R4
      - Lag from x1 to the LPO pin moves the trimmed f0 by 0.87 % per degree.

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Junction areas as ngspice sees them"""
-import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-CELLS = ("exccii", "tdac", "cfilt", "vmid", "iout")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from macro_ac import CELLS, PDK, ROOT, write_spiceinit  # noqa: E402
 KEYS = ("as", "ad", "ps", "pd")
 
 
@@ -50,10 +48,7 @@ def problems(devices):
 
 
 def show_macro(folder):
-    osdi = PDK / "libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", "set width=400", f"setcs sourcepath = ( $sourcepath {ROOT} )"]
-    init += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder, extra=("set width=400",))
     models = PDK / "libs.tech/ngspice/models"
     cells = "\n".join(f".include {ROOT / 'build' / (cell + '.spice')}" for cell in CELLS)
     deck = f"""junction areas of the macro

@@ -10,13 +10,18 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ("exccii", "tdac", "cfilt", "vmid", "iout")
 
 
+def write_spiceinit(folder, extra=()):
+    """One thread, the kit's OSDI models and the project on the source path"""
+    osdi = PDK / "libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", *extra, f"setcs sourcepath = ( $sourcepath {ROOT} )"]
+    init += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
 def run_ac(folder, code=16, temp=27, vdd=3.3, process="tt", passives="typ"):
     """BPO and LPO over IIN, as (freq, bpo, lpo) complex arrays"""
-    osdi = PDK / "libs.tech/ngspice/osdi"
     models = PDK / "libs.tech/ngspice/models"
-    init = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {ROOT} )"]
-    init += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder)
     cells = "\n".join(f".include {ROOT / 'build' / (cell + '.spice')}" for cell in CELLS)
     deck = f"""Inspilo AC at {process}, {vdd} V, {temp} C, code {code}
 .lib {models / 'cornerMOShv.lib'} mos_{process}

@@ -7,3 +7,5 @@ would flow into Y, moving VMID by about 45 mV through 330 kOhm.
 Every reference line is now a low-voltage cascode diode, like its copies, and the cascode gates
 come from weak diodes fed through rhigh, so the bias needs no start-up circuit. M1 and M4 now
 match within 0.1 %.
+
+All figures are from the schematic, in the exccii block bench with ideal ISET, Y and capacitors.

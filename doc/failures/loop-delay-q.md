@@ -11,3 +11,5 @@ mirrors later went back to L = 1 um for matching (see the mismatch note). The Q 
 adds is trimmed out through the x1 to x2 ratio (13 to 16 units), the band-pass peak that it
 adds by the 0.9 ratio of the BPO copy, and the LPO lag that is left (5.9 degrees at tt) by
 the trim.
+
+All figures are from the schematic: the exccii block bench with ideal capacitors, and signoff sim psr at tt for the macro's peak gain.

@@ -10,3 +10,5 @@ at x, about 1 % of Iq per 10 mV.
 M1 to M3 now use L = 2 um (1.1 to 1.2 % per 100 mV). The f0 spread at fixed code became -5.7 %
 and +3.5 % without the capacitor corners, and psr reads 30 to 33 nA at the three corners.
 Drain cascodes on the followers were tried on paper and do not fit at ss_cold, 3.0 V.
+
+All figures are from the schematic: single-device ngspice runs and the exccii block bench with ideal ISET and capacitors, then signoff sim psr at the three corners.

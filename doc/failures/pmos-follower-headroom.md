@@ -8,3 +8,5 @@ The wells of M4, M5 and M6 are tied to Y instead. The bulk is still fixed while 
 sources, so the source-driven law stays I/UT on the PMOS side as on the NMOS side. VSG drops to
 0.70 V (tt) and 0.80 V (ss_cold), and N4 sits at 0.82 V at ss_cold, 3.0 V. The shared well
 is a single common-centroid island in the layout.
+
+All figures are from the schematic: single-device ngspice runs with the kit's hv models at tt and ss_cold.

@@ -8,3 +8,5 @@ ramp under a 5 ns step limit, so the stall was numerical.
 The bench now ramps the supply over 20 us and reads the pilot after 150 us as before. The code
 pins now ramp with the supply, as a driver on the same rail would, because pins held at 3.3 V
 during the ramp also stalled ss_cold and ff_hot.
+
+Seen in signoff sim func at tt, ss_cold and ff_hot on the schematic.

@@ -3,3 +3,5 @@
 The kit's rhigh symbol writes its body as sub!, which xschem netlists as a net local to the
 subcircuit. It floats, and a first vmid run needed gmin and source stepping, which then failed.
 Every rhigh in the leaves has body=VSS.
+
+Seen in a schematic run of the vmid block bench.

@@ -8,3 +8,5 @@ followers at 0.86 to 0.90, so the x law was lopsided.
 The PMOS follower units were narrowed from 7.5 um to 3 um, which brings k_p down to the NMOS
 side. THD at ss_cold fell to 0.62 %, and the smaller wells also take capacitance off nodes A
 and B.
+
+All figures are from the schematic: signoff sim thd at ss_cold, and single-device runs of M2 and M5 for k.

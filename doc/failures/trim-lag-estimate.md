@@ -5,3 +5,5 @@ output loads. On the macro at tt the lag is 5.0 degrees (the output stage and th
 the rest), so the trim picked one code high. The trim now takes the lag read from the trim
 bench at tt (5.9 degrees in the current design), and adds the tester load's own 0.72 degrees.
 The constant must follow every change of the exccii or the output stage.
+
+The lag figures come from signoff sim trim at tt on the schematic.
