@@ -9,21 +9,35 @@ LEAVES := exccii tdac cfilt vmid iout
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := cfilt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists junctions demo drift test test-trim signoff schematics clean
+.PHONY: all setup netlists layout junctions demo drift test test-trim signoff schematics clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem needs a user folder, and runs started together must keep their undo buffer in memory
+# xschem needs a user folder of its own, kept in build/ so that an unset HOME writes nothing
+# outside the tree, and runs started together must keep their undo buffer in memory
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
 build/%.spice: xschem/%.sch xschem/xschemrc
-	@mkdir -p build "$(HOME)/.xschem"
+	@mkdir -p build "$(XSCHEM_HOME)/.xschem"
 	@echo "netlisting $<"
-	@cd xschem && xschem --rcfile xschemrc -n -s -q -x -o ../build \
+	@cd xschem && HOME="$(XSCHEM_HOME)" xschem --rcfile xschemrc -n -s -q -x -o ../build \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 	@$(PYTHON) scripts/check_netlist.py $@
+
+# drawn blocks, from the Magic scripts under layout/
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "drawing $*"
+	@$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
 
 # Python packages the scripts and tests import
 setup:
@@ -44,7 +58,7 @@ drift: setup netlists
 test-trim:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \

@@ -22,3 +22,7 @@ rd3 d3s D3 1k
 rd4 d4s D4 1k
 
 xdut VDD 0 IIN LPO BPO IREF D0 D1 D2 D3 D4 inspilo
+
+* start the operating point near mid-rail, because node A has no DC path of its own
+* and ngspice's fallback transient op stops before the 20 us vmid filter has settled
+.nodeset v(xdut.vmid)={0.45*vdd} v(xdut.nodea)={0.45*vdd} v(IIN)={0.45*vdd}

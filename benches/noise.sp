@@ -5,6 +5,7 @@ Inspilo input-referred noise, 10 kHz to 3 MHz, from the BPO load current
 iin cath IIN dc 0.5u ac 1
 * load current as a voltage, so the load's own noise is left out
 hsense nsense 0 vbpo 1
+.include benches/trimmed_code.sp
 .control
 set noaskquit
 ac dec 100 100k 10meg

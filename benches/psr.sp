@@ -4,6 +4,7 @@ Inspilo supply rejection: 10 mV peak on VDD, BPO referred to the input by the ba
 .param code=16 vac=0 vstart={vdd} tramp=1n iref27=1u iinac=1
 iin cath IIN dc 0.5u ac {iinac}
 .option method=gear
+.include benches/trimmed_code.sp
 .control
 set noaskquit
 

@@ -2,8 +2,9 @@ Inspilo low-pass THD: 2 uA peak at 100 kHz on 1 uA DC of either sign, LPO harmon
 .include spice/inspilo.spice
 .include benches/env.sp
 .param code=16 vac=0 vstart={vdd} tramp=1n iref27=1u idc=1u
-iin cath IIN dc {idc} sin({idc} 2u 100k 0 0 0)
+iin cath IIN dc {idc} ac 1 sin({idc} 2u 100k 0 0 0)
 .option method=gear
+.include benches/trimmed_code.sp
 .control
 set noaskquit
 foreach dc 1u -1u

@@ -18,33 +18,49 @@ C {iopin.sym} -600 -260 0 0 {name=p9 lab=Z2P}
 C {iopin.sym} -600 -230 0 0 {name=p10 lab=Z2N}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=ISET}
 
-T {cascode biases} 0 -120 0 0 0.4 0.4 {}
-T {weak diode, VBP near VDD-1.3 V} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=lMBP_s lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=lMBP_g lab=vbp}
-C {lab_pin.sym} 20 30 0 1 {name=lMBP_d lab=vbp}
-C {lab_pin.sym} 20 0 0 1 {name=lMBP_b lab=VDD}
-T {2 x 1.2 MOhm, 0.8 uA} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=RBP1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=lRBP1_p lab=vbp}
-C {lab_pin.sym} 300 30 0 1 {name=lRBP1_m lab=rbp}
-C {sg13g2_pr/rhigh.sym} 300 150 0 0 {name=RBP2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 120 0 1 {name=lRBP2_p lab=rbp}
-C {lab_pin.sym} 300 180 0 1 {name=lRBP2_m lab=VSS}
-T {weak diode, VBN near 1.2 V} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=lMBN_d lab=vbn}
-C {lab_pin.sym} 580 0 0 0 {name=lMBN_g lab=vbn}
-C {lab_pin.sym} 620 30 0 1 {name=lMBN_s lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=lMBN_b lab=VSS}
-T {2 x 1.2 MOhm, 0.8 uA} 940 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=RBN1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 1 {name=lRBN1_p lab=VDD}
-C {lab_pin.sym} 900 30 0 1 {name=lRBN1_m lab=rbn}
-C {sg13g2_pr/rhigh.sym} 900 150 0 0 {name=RBN2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 120 0 1 {name=lRBN2_p lab=rbn}
-C {lab_pin.sym} 900 180 0 1 {name=lRBN2_m lab=vbn}
+T {cascode biases, fed ISET/8 so that every main device keeps its vdsat margin as ISET moves} 0 -120 0 0 0.4 0.4 {}
+T {ISET/8 from the receiver line} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPBN l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=lMPBN_s lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=lMPBN_g lab=ISET}
+C {lab_pin.sym} 20 30 0 1 {name=lMPBN_d lab=vbn}
+C {lab_pin.sym} 20 0 0 1 {name=lMPBN_b lab=VDD}
+T {replica of the nmos line cascodes at their current density} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MBNC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=lMBNC_d lab=vbn}
+C {lab_pin.sym} 280 0 0 0 {name=lMBNC_g lab=vbn}
+C {lab_pin.sym} 320 30 0 1 {name=lMBNC_s lab=tbn}
+C {lab_pin.sym} 320 0 0 1 {name=lMBNC_b lab=VSS}
+T {triode, L=10u sets the main VDS near vdsat + 0.1 V} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBNM l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=lMBNM_d lab=tbn}
+C {lab_pin.sym} 580 0 0 0 {name=lMBNM_g lab=vbn}
+C {lab_pin.sym} 620 30 0 1 {name=lMBNM_s lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=lMBNM_b lab=VSS}
+T {copy of the vbn pair, sinks ISET/8 for vbp} 940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNBPC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=lMNBPC_d lab=vbp}
+C {lab_pin.sym} 880 0 0 0 {name=lMNBPC_g lab=vbn}
+C {lab_pin.sym} 920 30 0 1 {name=lMNBPC_s lab=tbp2}
+C {lab_pin.sym} 920 0 0 1 {name=lMNBPC_b lab=VSS}
+T {as MBNM} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNBPM l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=lMNBPM_d lab=tbp2}
+C {lab_pin.sym} 1180 0 0 0 {name=lMNBPM_g lab=vbn}
+C {lab_pin.sym} 1220 30 0 1 {name=lMNBPM_s lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=lMNBPM_b lab=VSS}
+T {replica of the pmos line cascodes at their current density} 1540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MBPC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=lMBPC_s lab=tbp}
+C {lab_pin.sym} 1480 0 0 0 {name=lMBPC_g lab=vbp}
+C {lab_pin.sym} 1520 30 0 1 {name=lMBPC_d lab=vbp}
+C {lab_pin.sym} 1520 0 0 1 {name=lMBPC_b lab=VDD}
+T {triode, L=10u sets the main VSD near vdsat + 0.1 V} 1840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MBPM l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=lMBPM_s lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=lMBPM_g lab=vbp}
+C {lab_pin.sym} 1820 30 0 1 {name=lMBPM_d lab=tbp}
+C {lab_pin.sym} 1820 0 0 1 {name=lMBPM_b lab=VDD}
 
 T {ISET receiver and nmos bias line} 0 330 0 0 0.4 0.4 {}
 T {two units, L=2u for matching, ISET at VDD-VSG} 40 390 0 0 0.2 0.2 {}

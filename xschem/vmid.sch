@@ -50,14 +50,14 @@ C {lab_pin.sym} 1600 230 0 1 {name=l18 lab=U9}
 T {66 kOhm, 1/20} 1620 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1800 200 0 0 {name=RU10 w=1e-6 l=44.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l19 lab=U9}
-C {lab_pin.sym} 1800 230 0 1 {name=l20 lab=VMID}
+C {lab_pin.sym} 1800 230 0 1 {name=l20 lab=U10}
 T {66 kOhm, 1/20} 1820 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RL1 w=1e-6 l=44.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l21 lab=VMID}
-C {lab_pin.sym} 0 630 0 1 {name=l22 lab=L1}
+C {lab_pin.sym} 0 570 0 1 {name=l21 lab=U10}
+C {lab_pin.sym} 0 630 0 1 {name=l22 lab=VMID}
 T {66 kOhm, 1/20} 20 590 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 200 600 0 0 {name=RL2 w=1e-6 l=44.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 570 0 1 {name=l23 lab=L1}
+C {lab_pin.sym} 200 570 0 1 {name=l23 lab=VMID}
 C {lab_pin.sym} 200 630 0 1 {name=l24 lab=L2}
 T {66 kOhm, 1/20} 220 590 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=RL3 w=1e-6 l=44.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

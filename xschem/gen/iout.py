@@ -44,12 +44,12 @@ def chain(prefix, first, last, count, x0, y, why, node):
 rhigh_params = "w=0.5e-6 l=77.1e-6"
 
 # signal path
-mos("pmos", "MP1", 0, 0, "XP1", "DP", "VDD", "VDD", 1.3, 0.8, 1,
+mos("pmos", "MP1", 0, 0, "XP1", "DP", "VDD", "VDD", 1.3, 1.0, 1,
     "mirror input, 0.4 V overdrive at 5 uA for noise, L 0.8 um keeps DP fast")
-mos("pmos", "MP2", 800, 0, "XP2", "DP", "VDD", "VDD", 1.3, 0.8, 1, "mirror output, as MP1")
-mos("pmos", "MP3", 0, 200, "DP", "PC", "XP1", "VDD", 4, 0.5, 2,
+mos("pmos", "MP2", 800, 0, "XP2", "DP", "VDD", "VDD", 1.3, 1.0, 1, "mirror output, as MP1")
+mos("pmos", "MP3", 0, 200, "DP", "PC", "XP1", "VDD", 8, 0.5, 4,
     "cascode, wide for a small Vsg change over 0.5 to 10 uA")
-mos("pmos", "MP4", 800, 200, "OUT", "PC", "XP2", "VDD", 4, 0.5, 2,
+mos("pmos", "MP4", 800, 200, "OUT", "PC", "XP2", "VDD", 8, 0.5, 4,
     "cascode, as MP3, 2 fingers halve the OUT drain C")
 mos("nmos", "MN1", 0, 400, "DP", "NG", "IN", "VSS", 4, 0.5, 1,
     "common gate, near weak inversion at 5 uA, small W for little C on IN and DP")
@@ -69,8 +69,8 @@ two("cap_cmim", "CPC", 1600, -200, "PC", "VDD", "model=cap_cmim w=25.8e-6 l=25.8
 
 chain("T", "VDD", "NG", 4, 0, 800, "NG feed, 4 units", "FEED")
 chain("X", "REF", "XB", 4, 1000, 800, "REF drop, 4 units", "DROP")
-chain("S", "VDD", "S5", 5, 0, 1000, "MP1 and MP2 drain-source, 5 units", "SHIFT")
-chain("B", "PC", "VSS", 16, 0, 1200, "cascode bias current, 16 units", "SINK")
+chain("S", "VDD", "S5", 6, 0, 1000, "MP1 and MP2 drain-source, 6 units for 50 mV over vdsat at 8 uA", "SHIFT")
+chain("B", "PC", "VSS", 15, 0, 1200, "cascode bias current, 15 units", "SINK")
 
 lines.append("""T {Every rhigh unit is 250 kOhm (w 0.5 um, l 77.1 um).
 IN follows REF, a diode drop plus a fraction of VDD set by the RX to RT ratio, so IN stays
