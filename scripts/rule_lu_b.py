@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""LU.b substrate tie distance"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# layers of the kit's sg13g2.lyp
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+LIMIT_UM = 20.0
+RESOLUTION_UM = 0.005
+CIRCLE_POINTS = 128
+LISTED = 10
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_top(path, top_name):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no such file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if top_name:
+        cell = layout.cell(top_name)
+        if cell is None:
+            raise MeasureError(f"{path} has no cell {top_name}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = " ".join(top.name for top in tops) or "none"
+            raise MeasureError(f"{path} has {len(tops)} top cells ({names}), name one with --top")
+        cell = tops[0]
+    if cell.bbox().empty():
+        raise MeasureError(f"top cell {cell.name} of {path} is empty")
+    return layout, cell
+
+
+def check_netlist(path, cell_name):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read netlist {path}: {error}")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell_name)}\s", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"netlist {path} defines no subcircuit {cell_name}, so the GDS is another cell's")
+
+
+def read_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def disc(radius):
+    # Vertices sit on the circle, so the polygon lies inside it and a point
+    # it covers is truly within the radius.
+    return db.Polygon([
+        db.Point(round(radius * math.cos(2 * math.pi * i / CIRCLE_POINTS)),
+                 round(radius * math.sin(2 * math.pi * i / CIRCLE_POINTS)))
+        for i in range(CIRCLE_POINTS)
+    ])
+
+
+def uncovered(nplus, ties, radius):
+    reach = ties.minkowski_sum(disc(radius)).merged()
+    return nplus - reach
+
+
+def measure(layout, cell):
+    dbu = layout.dbu
+
+    # split the active area
+    activ = read_region(layout, cell, ACTIV)
+    psd = read_region(layout, cell, PSD)
+    nwell = read_region(layout, cell, NWELL)
+    nplus = (activ - psd - nwell).merged()
+    ties = ((activ & psd) - nwell).merged()
+    print(f"rule_lu_b: {nplus.count()} N+ regions outside n-well, {ties.count()} substrate tie regions")
+
+    if nplus.is_empty():
+        print("rule_lu_b: no N+ active outside n-well, nothing to tie")
+        return 0.0, []
+    if ties.is_empty():
+        print("rule_lu_b: no substrate tie at all")
+        return math.inf, list(nplus.each())
+
+    # find regions beyond the limit
+    limit = round(LIMIT_UM / dbu)
+    outside = uncovered(nplus, ties, limit)
+    violating = list(nplus.interacting(outside).each())
+
+    # bisect the worst distance
+    # Every N+ point lies within the diagonal of the joint bounding box of
+    # any tie, so that radius is always enough.
+    frame = nplus.bbox() + ties.bbox()
+    low, high = 0, math.ceil(math.hypot(frame.width(), frame.height())) + 1
+    step = max(1, round(RESOLUTION_UM / dbu))
+    while high - low > step:
+        middle = (low + high) // 2
+        if uncovered(nplus, ties, middle).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high * dbu, violating
+
+
+def main():
+    parser = argparse.ArgumentParser(description="LU.b: N+ active outside n-well within 20 um of a substrate tie")
+    parser.add_argument("gds")
+    parser.add_argument("--top", help="top cell, when the file holds several")
+    parser.add_argument("--netlist", help="netlist of the same cell, which must define the top cell")
+    args = parser.parse_args()
+
+    try:
+        layout, cell = load_top(args.gds, args.top)
+        print(f"rule_lu_b: {args.gds}, top cell {cell.name}")
+        if args.netlist:
+            check_netlist(args.netlist, cell.name)
+        worst, violating = measure(layout, cell)
+    except MeasureError as error:
+        print(f"rule_lu_b: {error}", file=sys.stderr)
+        return 1
+
+    # list the violating regions
+    for polygon in violating[:LISTED]:
+        box = polygon.bbox().to_dtype(layout.dbu)
+        print(f"rule_lu_b: N+ beyond {LIMIT_UM:g} um of a tie at {box}")
+    if len(violating) > LISTED:
+        print(f"rule_lu_b: {len(violating) - LISTED} more")
+
+    print(f"lu_b_worst_um = {worst:.3f}")
+    print(f"lu_b_violations = {len(violating)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
