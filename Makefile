@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := cfilt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout junctions demo drift test test-trim signoff schematics clean
+.PHONY: all setup netlists layout junctions demo drift crossings test test-trim signoff schematics clean
 
 all: netlists
 
@@ -54,6 +54,10 @@ demo: setup netlists
 # f0 of the 27 C code at -40, 27 and 85 C
 drift: setup netlists
 	$(PYTHON) scripts/drift.py
+
+# block benches at the crossings, outside CI, into doc/crossings.md
+crossings: setup netlists layout
+	$(PYTHON) scripts/crossings.py
 
 test-trim:
 	$(PYTHON) -m pytest -q tests

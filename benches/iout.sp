@@ -31,7 +31,8 @@ echo "gain_1meg = $&gain_1meg"
 echo "lag_1meg_deg = $&lag_1meg_deg"
 
 * highest OUT voltage that keeps the current within 1 % of its value at 0.1 V
-dc vout2 0.1 3.0 0.01
+let vmax = @vsup[dc]
+dc vout2 0.1 $&vmax 0.01
 let iswept = i(vout2)
 let limit = 0.99*iswept[0]
 meas dc compliance_v when iswept=limit fall=1

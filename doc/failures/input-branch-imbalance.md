@@ -8,4 +8,4 @@ Every reference line is now a low-voltage cascode diode, like its copies, and th
 come from weak diodes fed through rhigh, so the bias needs no start-up circuit. M1 and M4 now
 match within 0.1 %.
 
-All figures are from the schematic, in the exccii block bench with ideal ISET, Y and capacitors.
+All figures are from an early form of the exccii block bench that was not kept: the core alone on the first-cut schematic (rhigh-fed cascode bias, VMID at VDD/2), with ideal ISET, Y and filter capacitors. The committed block bench, `benches/exccii.sp`, measures Rx and the copy gains instead, and does not repeat these figures.

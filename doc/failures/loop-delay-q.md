@@ -12,4 +12,4 @@ adds is trimmed out through the x1 to x2 ratio (13 to 16 units), the band-pass p
 adds by the 0.9 ratio of the BPO copy, and the LPO lag that is left (5.9 degrees at tt) by
 the trim.
 
-All figures are from the schematic: the exccii block bench with ideal capacitors, and signoff sim psr at tt for the macro's peak gain.
+The Q and LPO figures are from an early form of the exccii block bench that was not kept: the core alone on the first-cut schematic (rhigh-fed cascode bias, VMID at VDD/2), with ideal ISET, Y and filter capacitors. The committed block bench, `benches/exccii.sp`, measures Rx and the copy gains instead. The peak gain is from `signoff sim` of the psr bench at tt on the first-cut schematic.

@@ -11,4 +11,4 @@ In the exccii bench over the same 20 seeds, the f0 spread fell from 7.0 % to 2.6
 spread from 0.060 to 0.033 (one sigma). The longer mirrors add loop delay and raise the
 band-pass peak by about 10 %, which the 0.9 copy ratio of the BPO output (z2+) takes out.
 
-The 0.85 to 1.20 spread is from the first signoff run (trim bench, 20 samples at tt, schematic). The one-sigma figures are from the exccii block bench with ideal ISET and the kit's mismatch models, seeds 1 to 20.
+The 0.85 to 1.20 spread is from the first signoff run (trim bench, 20 samples at tt, schematic). The one-sigma figures are from an early form of the exccii block bench that was not kept: the core alone on the first-cut schematic (rhigh-fed cascode bias, VMID at VDD/2), with ideal ISET, Y and filter capacitors. The committed block bench, `benches/exccii.sp`, measures Rx and the copy gains instead, with the kit's mismatch models and seeds 1 to 20.

@@ -11,4 +11,4 @@ M1 to M3 now use L = 2 um (1.1 to 1.2 % per 100 mV). The f0 spread at fixed code
 and +3.5 % without the capacitor corners, and psr reads 30 to 33 nA at the three corners.
 Drain cascodes on the followers were tried on paper and do not fit at ss_cold, 3.0 V.
 
-All figures are from the schematic: single-device ngspice runs and the exccii block bench with ideal ISET and capacitors, then signoff sim psr at the three corners.
+The f0 figures are from single-device ngspice runs and an early form of the exccii block bench that was not kept: the core alone on the first-cut schematic (rhigh-fed cascode bias, VMID at VDD/2), with ideal ISET, Y and filter capacitors. The committed block bench, `benches/exccii.sp`, measures Rx and the copy gains instead. The psr figures are from `signoff sim` of the psr bench at the three corners on the first-cut schematic.

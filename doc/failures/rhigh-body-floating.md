@@ -4,4 +4,4 @@ The kit's rhigh symbol writes its body as sub!, which xschem netlists as a net l
 subcircuit. It floats, and a first vmid run needed gmin and source stepping, which then failed.
 Every rhigh in the leaves has body=VSS.
 
-Seen in a schematic run of the vmid block bench.
+Seen in a run of an early vmid block bench that was not kept, on the first-cut vmid schematic. The committed block bench is `benches/vmid.sp`.
