@@ -17,6 +17,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 all: netlists
 
 netlists: $(NETLISTS)
+	@$(PYTHON) scripts/check_netlist.py spice/inspilo.spice
 
 # xschem needs a user folder of its own, kept in build/ so that an unset HOME writes nothing
 # outside the tree, and runs started together must keep their undo buffer in memory

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from inspilo import trim  # noqa: E402
+from inspilo import measure, trim  # noqa: E402
 from macro_ac import write_spiceinit  # noqa: E402
 
 ROOT = Path.cwd()
@@ -18,7 +18,8 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 
-TRIM_DC = 0.5e-6
+# input DC where f0 lies midway between 0 and 1 uA of residual DC
+TRIM_DC = 0.7e-6
 TONE_PEAK = 0.5e-6
 SETTLE = 5e-6
 RECORD = 4e-6
@@ -71,52 +72,48 @@ def record(code):
     return trim.tone_phase_deg(trim.read_record(csv))
 
 
-# AC sweep at the chosen code: f0 and Q from the BPO peak, LPO phase there
-def sweep(code, dc):
-    name = f"ac_{code:02d}_{int(round(dc * 1e9))}n"
-    source = f"iin cath IIN dc {dc} ac 1"
+# AC sweep at the chosen code, in the photodiode or the tester environment
+def sweep(code, dc, environment="env.sp"):
+    name = f"ac_{Path(environment).stem}_{code:02d}_{int(round(dc * 1e9))}n"
+    if environment == "tester.sp":
+        source = f"vsense src IIN 0\niin 0 src dc {dc} ac 1"
+    else:
+        source = f"iin cath IIN dc {dc} ac 1"
     control = ("ac dec 400 200k 5meg\n"
                f"wrdata {name}.dat i(vbpo) i(vlpo)")
-    simulate(name, deck(f"trim sweep at code {code}", code, source, control))
+    simulate(name, deck(f"trim sweep at code {code}", code, source, control, environment))
     data = np.loadtxt(RUN / f"{name}.dat")
-    freq = data[:, 0]
-    bpo = data[:, 1] + 1j * data[:, 2]
-    lpo = data[:, 4] + 1j * data[:, 5]
-    gain = np.abs(bpo)
-    peak_index = int(np.argmax(gain))
-    if peak_index in (0, len(gain) - 1):
-        raise trim.TrimError(f"no band-pass peak inside the sweep at code {code}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
-    # fit a parabola in log frequency around the peak
-    around = slice(peak_index - 2, peak_index + 3)
-    coeffs = np.polyfit(np.log(freq[around]), gain[around], 2)
-    log_f0 = -coeffs[1] / (2 * coeffs[0])
-    f0 = math.exp(log_f0)
-    peak = np.polyval(coeffs, log_f0)
 
-    # interpolate the -3 dB edges on each side
-    half = peak / math.sqrt(2)
-    low = np.interp(half, gain[:peak_index + 1], freq[:peak_index + 1])
-    high = np.interp(-half, -gain[peak_index:], freq[peak_index:])
-    lp_phase = math.degrees(np.angle(np.interp(f0, freq, lpo)))
-    return f0, f0 / (high - low), lp_phase
+def response(code, dc):
+    freq, bpo, lpo = sweep(code, dc)
+    try:
+        return measure.bandpass_f0_q(freq, bpo, lpo)
+    except measure.MeasureError as error:
+        raise trim.TrimError(f"{error} at code {code}") from None
 
 
 def main():
     write_spiceinit(RUN)
     print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     try:
-        result = trim.search(record, lag_deg=trim.trim_lag_deg(), log=lambda text: print("  " + text))
+        result = trim.search(record, log=lambda text: print("  " + text))
         print(f"code = {result.code}")
         print(f"residual_pct = {result.residual_pct:.3f}")
 
-        # judge the trimmed part with the photodiode, at both ends of the residual input DC
-        for dc in (0.0, 1e-6):
-            f0, q, lp_phase = sweep(result.code, dc)
-            print(f"  at {dc * 1e6:.1f} uA DC")
+        # lag from x1 to the LPO pin into the tester's own load, at the photodiode's f0
+        f0, _, _ = response(result.code, TRIM_DC)
+        freq, _, lpo = sweep(result.code, TRIM_DC, "tester.sp")
+        lag = -(math.degrees(np.angle(np.interp(f0, freq, lpo))) + 90.0)
+        print(f"lp_lag_deg = {lag:.3f}")
+
+        # judge the trimmed part with the photodiode, over the residual input DC
+        for dc in (-1e-6, 0.0, 1e-6):
+            f0, q, _ = response(result.code, dc)
+            print(f"  at {dc * 1e6:+.1f} uA DC")
             print(f"f0_khz = {f0 / 1e3:.2f}")
             print(f"q = {q:.4f}")
-            print(f"lp_lag_deg = {-(lp_phase + 90.0):.3f}")
     except trim.TrimError as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         return 1

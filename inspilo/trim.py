@@ -12,17 +12,38 @@ HEADER = ("time_s", "iin_a", "lpo_a")
 MIN_SAMPLES = 64
 MIN_TONE_A = 1e-9
 
-# Nominal lag of the x1-to-LPO path at 1 MHz (z2- loop delay, z1+ copy and
-# output stage), from the typical schematic run; the trim aims this far below -90.
-LPO_LAG_DEG = 5.9
-
-# tester's LPO input, whose own lag is removed as well
+# tester's LPO input
 TESTER_LOAD_OHM = 1.0e3
 TESTER_LOAD_F = 2.0e-12
 
 
+def load_lag_deg(ohm, farad, freq=TONE_HZ):
+    """Lag of a current read through a resistor shunted by a capacitance"""
+    return math.degrees(math.atan(2 * math.pi * freq * ohm * farad))
+
+
+# Lag of the x1-to-LPO path at 1 MHz as the tester sees it, so the tester load is included:
+# 5.9 deg from the typical schematic run plus the lag of 1 kOhm with 2 pF at LPO.
+# The trim aims this far below -90 unless told otherwise.
+LPO_LAG_WITH_TESTER_LOAD_DEG = 5.9 + load_lag_deg(TESTER_LOAD_OHM, TESTER_LOAD_F)
+LAG_RANGE_DEG = (0.0, 20.0)
+
+# exit status of the command line
+EXIT_TRIMMED = 0
+EXIT_BAD_RECORD = 3
+EXIT_BAD_PART = 4
+
+
 class TrimError(Exception):
     pass
+
+
+class RecordError(TrimError):
+    """A record or the record folder is missing or unreadable"""
+
+
+class PartError(TrimError):
+    """The records are sound but the part cannot be trimmed"""
 
 
 @dataclass
@@ -71,7 +92,7 @@ def _wrap_deg(angle):
 
 
 def _garbled(path, reason):
-    return TrimError(f"record {path} is garbled: {reason}")
+    return RecordError(f"record {path} is garbled: {reason}")
 
 
 def read_record(path):
@@ -79,9 +100,9 @@ def read_record(path):
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise TrimError(f"record {path} not found") from None
+        raise RecordError(f"record {path} not found") from None
     except (OSError, UnicodeDecodeError) as exc:
-        raise TrimError(f"record {path} cannot be read: {exc}") from None
+        raise RecordError(f"record {path} cannot be read: {exc}") from None
 
     # Parse the header and rows
     header = None
@@ -130,32 +151,35 @@ def read_record(path):
 def tone_phase_deg(record, freq=TONE_HZ):
     name = record.source or "record"
     if not (math.isfinite(freq) and freq > 0):
-        raise TrimError(f"{name}: tone frequency {freq} Hz is not positive")
+        raise ValueError(f"{name}: tone frequency {freq} Hz is not positive")
     time = np.asarray(record.time, dtype=float)
     if len(time) < MIN_SAMPLES or time[-1] - time[0] < 2 / freq:
-        raise TrimError(f"{name}: too short for a fit at {freq / 1e6:.3g} MHz")
+        raise RecordError(f"{name}: too short for a fit at {freq / 1e6:.3g} MHz")
 
     # Fit input and LPO separately
     phases = []
-    for label, signal in (("input", record.iin), ("LPO", record.lpo)):
+    for label, signal, error in (("input", record.iin, RecordError), ("LPO", record.lpo, PartError)):
         amplitude, phase, tone_rms, residual_rms = _fit_tone(time, np.asarray(signal, float), freq)
 
         # Refuse a fit that leaves more than it explains, because its phase is noise.
+        # A record without the tone on its input is a tester fault, one without it on LPO a dead part.
         if amplitude < MIN_TONE_A or residual_rms > tone_rms:
-            raise TrimError(f"{name}: no tone at {freq / 1e6:.3g} MHz on the {label} "
-                            f"(fitted {amplitude * 1e9:.3g} nA, residual {residual_rms * 1e9:.3g} nA rms)")
+            raise error(f"{name}: no tone at {freq / 1e6:.3g} MHz on the {label} "
+                        f"(fitted {amplitude * 1e9:.3g} nA, residual {residual_rms * 1e9:.3g} nA rms)")
         phases.append(phase)
 
     return _wrap_deg(math.degrees(phases[1] - phases[0]))
 
 
-def load_lag_deg(ohm, farad, freq=TONE_HZ):
-    """Lag of a current read through a resistor shunted by a capacitance"""
-    return math.degrees(math.atan(2 * math.pi * freq * ohm * farad))
-
-
 def trim_lag_deg():
-    return LPO_LAG_DEG + load_lag_deg(TESTER_LOAD_OHM, TESTER_LOAD_F)
+    return LPO_LAG_WITH_TESTER_LOAD_DEG
+
+
+def check_lag(lag_deg):
+    low, high = LAG_RANGE_DEG
+    if not (math.isfinite(lag_deg) and low <= lag_deg <= high):
+        raise ValueError(f"lag of {lag_deg} deg is outside {low:g} to {high:g} deg")
+    return lag_deg
 
 
 def percent_per_degree(q=1.0):
@@ -164,45 +188,66 @@ def percent_per_degree(q=1.0):
     return 100 * (math.pi / 180) / (2 * q)
 
 
-def search(phase_of_code, codes=range(32), target_deg=-90.0, lag_deg=0.0, q=1.0, log=print):
+def search(phase_of_code, codes=range(32), target_deg=-90.0, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG,
+           q=1.0, log=print):
     codes = sorted(codes)
     if len(codes) < 2 or len(set(codes)) != len(codes):
         raise ValueError("the search needs at least two distinct codes")
+    check_lag(lag_deg)
     scale = percent_per_degree(q)
     target = target_deg - lag_deg
     readings = {}
 
-    def read(code):
-        phase = float(phase_of_code(code))
-        if not math.isfinite(phase):
-            raise TrimError(f"code {code} gives no finite phase")
+    # Bring every reading within 180 deg of the target, so that a phase just past -180 is not
+    # read as one near +180.
+    def read(index):
+        code = codes[index]
+        if code in readings:
+            return readings[code]
+        measured = float(phase_of_code(code))
+        if not math.isfinite(measured):
+            raise RecordError(f"code {code} gives no finite phase")
+        phase = target + _wrap_deg(measured - target)
         readings[code] = phase
         log(f"code {code:2d}: phase {phase:+8.3f} deg")
         return phase
 
     # Read both end codes first
     low, high = 0, len(codes) - 1
-    low_phase = read(codes[low])
-    high_phase = read(codes[high])
+    low_phase = read(low)
+    high_phase = read(high)
     if not min(low_phase, high_phase) <= target <= max(low_phase, high_phase):
-        raise TrimError(f"no code brackets {target:.2f} deg: code {codes[low]} gives "
+        raise PartError(f"no code brackets {target:.2f} deg: code {codes[low]} gives "
                         f"{low_phase:.2f} deg, code {codes[high]} gives {high_phase:.2f} deg")
     if low_phase >= high_phase:
-        raise TrimError(f"phase does not rise with the code: code {codes[low]} gives "
+        raise PartError(f"phase does not rise with the code: code {codes[low]} gives "
                         f"{low_phase:.2f} deg, code {codes[high]} gives {high_phase:.2f} deg")
 
     # Bisect down to two adjacent codes
     while high - low > 1:
         middle = (low + high) // 2
-        phase = read(codes[middle])
+        phase = read(middle)
         if not low_phase <= phase <= high_phase:
-            raise TrimError(f"phase is not monotonic in the code: codes {codes[low]}, "
+            raise PartError(f"phase is not monotonic in the code: codes {codes[low]}, "
                             f"{codes[middle]}, {codes[high]} give {low_phase:.2f}, {phase:.2f}, "
                             f"{high_phase:.2f} deg")
         if phase <= target:
             low, low_phase = middle, phase
         else:
             high, high_phase = middle, phase
+
+    # Read one code beyond each end of the pair, because a DAC step that runs backwards next to
+    # the crossing is otherwise never seen and the pair then holds the wrong code.
+    for index in (low - 1, high + 1):
+        if 0 <= index < len(codes):
+            read(index)
+
+    # Refuse any fall between neighbouring readings
+    ordered = sorted(readings)
+    for below, above in zip(ordered, ordered[1:]):
+        if readings[above] <= readings[below]:
+            raise PartError(f"phase is not monotonic in the code: code {below} gives "
+                            f"{readings[below]:.2f} deg, code {above} gives {readings[above]:.2f} deg")
 
     # Pick the nearer of the pair
     if abs(high_phase - target) < abs(low_phase - target):
@@ -221,11 +266,24 @@ def finite(text):
     return value
 
 
+def lag_in_range(text):
+    try:
+        return check_lag(finite(text))
+    except ValueError as exc:
+        raise argparse.ArgumentTypeError(str(exc)) from None
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="trim", description="Inspilo production trim")
+    parser = argparse.ArgumentParser(
+        prog="trim", description="Inspilo production trim",
+        epilog=f"exit status: {EXIT_TRIMMED} trimmed, 2 bad command line, {EXIT_BAD_RECORD} missing "
+               f"or garbled record or folder, {EXIT_BAD_PART} part refused (no bracket, not monotonic, "
+               "no tone on LPO)")
     parser.add_argument("record_dir", type=Path, help="folder with code_NN.csv records")
     parser.add_argument("--target-deg", type=finite, default=-90.0)
-    parser.add_argument("--lag-deg", type=finite, default=0.0)
+    parser.add_argument("--lag-deg", type=lag_in_range, default=LPO_LAG_WITH_TESTER_LOAD_DEG,
+                        help="lag of x1 to LPO into the tester load "
+                             f"(default {LPO_LAG_WITH_TESTER_LOAD_DEG:.2f})")
     parser.add_argument("--q", type=finite, default=1.0)
     args = parser.parse_args(argv)
     if args.q <= 0:
@@ -236,19 +294,22 @@ def main(argv=None):
 
     try:
         if not args.record_dir.is_dir():
-            raise TrimError(f"record folder {args.record_dir} not found")
+            raise RecordError(f"record folder {args.record_dir} not found")
         print(f"trim: searching {args.record_dir} for {args.target_deg - args.lag_deg:.2f} deg "
               f"(target {args.target_deg:.2f}, lag {args.lag_deg:.2f})", flush=True)
         result = search(phase_of_code, target_deg=args.target_deg, lag_deg=args.lag_deg, q=args.q,
                         log=lambda line: print(line, flush=True))
-    except TrimError as exc:
-        print(f"trim: error: {exc}", file=sys.stderr)
-        return 1
+    except RecordError as exc:
+        print(f"trim: error: bad record: {exc}", file=sys.stderr)
+        return EXIT_BAD_RECORD
+    except PartError as exc:
+        print(f"trim: error: part refused: {exc}", file=sys.stderr)
+        return EXIT_BAD_PART
 
     print(f"code = {result.code}")
     print(f"phase_deg = {result.phase_deg:.3f}")
     print(f"residual_pct = {result.residual_pct:.3f}")
-    return 0
+    return EXIT_TRIMMED
 
 
 if __name__ == "__main__":

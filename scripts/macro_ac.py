@@ -1,11 +1,15 @@
 """AC runs of the whole macro outside the sign-off"""
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from inspilo.measure import peak_khz  # noqa: E402,F401
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELLS = ("exccii", "tdac", "cfilt", "vmid", "iout")
 
@@ -47,14 +51,3 @@ wrdata response.dat i(vbpo) i(vlpo)
         raise SystemExit("ngspice failed:\n" + done.stdout[-2000:] + done.stderr[-2000:])
     data = np.loadtxt(folder / "response.dat")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
-
-
-def peak_khz(freq, bpo):
-    """f0 from the BPO peak, refined by a parabola in log frequency"""
-    gain = np.abs(bpo)
-    index = int(np.argmax(gain))
-    if index in (0, len(gain) - 1):
-        raise ValueError("no band-pass peak inside the sweep")
-    around = slice(index - 1, index + 2)
-    coeffs = np.polyfit(np.log(freq[around]), gain[around], 2)
-    return float(np.exp(-coeffs[1] / (2 * coeffs[0])) / 1e3)

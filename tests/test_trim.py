@@ -1,5 +1,6 @@
 """Production trim tests"""
 import importlib.util
+import inspect
 import math
 import os
 import subprocess
@@ -12,8 +13,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from inspilo.trim import (LPO_LAG_DEG, TONE_HZ, load_lag_deg, trim_lag_deg, Record, TrimError, TrimResult, percent_per_degree,  # noqa: E402
-                          read_record, search, tone_phase_deg)
+from inspilo.trim import (EXIT_BAD_PART, EXIT_BAD_RECORD, HEADER, LAG_RANGE_DEG,  # noqa: E402
+                          LPO_LAG_WITH_TESTER_LOAD_DEG, TESTER_LOAD_F, TESTER_LOAD_OHM, TONE_HZ,
+                          PartError, Record, RecordError, TrimError, TrimResult, load_lag_deg,
+                          percent_per_degree, read_record, search, tone_phase_deg, trim_lag_deg)
 
 CASE_DIR = ROOT / "tests" / "cases" / "trim"
 spec = importlib.util.spec_from_file_location("make_trim_cases", ROOT / "tests" / "cases" / "make_trim_cases.py")
@@ -38,8 +41,35 @@ def tone_record(phase_deg, periods=5, per_period=50, drift_a_per_s=0.0, noise_a=
 
 def run_cli(*args):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "inspilo.trim", *map(str, args)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    completed = subprocess.run([sys.executable, "-m", "inspilo.trim", *map(str, args)],
+                               cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    print(f"trim {' '.join(map(str, args))}: exit {completed.returncode}")
+    print(completed.stderr.strip())
+    return completed
+
+
+def run_case_cli(name, *args):
+    return run_cli(CASE_DIR / name, "--lag-deg", cases.CASES[name].lag_deg, *args)
+
+
+def cli_values(completed):
+    return dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line)
+
+
+def write_case(folder, case, index=0):
+    written = cases.write_case(folder, case, np.random.default_rng([cases.SEED, 100 + index]))
+    print(f"{folder.name}: {written} records, known code {case.known_code}")
+    return folder
+
+
+def write_phase_records(folder, phases):
+    folder.mkdir()
+    for code, phase in phases.items():
+        record = tone_record(phase, seed=code)
+        rows = [",".join(HEADER)]
+        rows += [f"{t:.9e},{i:.9e},{o:.9e}" for t, i, o in zip(record.time, record.iin, record.lpo)]
+        (folder / f"code_{code:02d}.csv").write_text("\n".join(rows) + "\n")
+    return folder
 
 
 def case_search(name, **options):
@@ -122,6 +152,7 @@ def table_search(phases, **options):
         return phases[code]
 
     lines = []
+    options.setdefault("lag_deg", 0.0)
     result = search(phase_of_code, log=lines.append, **options)
     return result, order, lines
 
@@ -130,14 +161,15 @@ def linear_table(crossing, slope=2.5, offset=0.0):
     return {code: -90.0 + slope * (code - crossing) + offset for code in range(32)}
 
 
-def test_search_reads_end_codes_first_and_logs():
+def test_search_reads_end_codes_first_and_pair_neighbours_last():
     result, order, lines = table_search(linear_table(11.3))
     assert order[:2] == [0, 31]
-    assert len(order) == len(set(order)) <= 8
+    assert order[-1] == 10
+    assert len(order) == len(set(order)) <= 9
     assert len(lines) == len(order)
     assert all(f"code {code:2d}" in line for code, line in zip(order, lines))
     assert set(result.readings) == set(order)
-    assert {11, 12} <= set(order)
+    assert {10, 11, 12, 13} <= set(order)
 
 
 def test_search_lower_nearer():
@@ -199,8 +231,8 @@ def test_search_refuses_unbracketed_target(crossing):
         order.append(code)
         return phases[code]
 
-    with pytest.raises(TrimError) as info:
-        search(phase_of_code, log=lambda line: None)
+    with pytest.raises(PartError) as info:
+        search(phase_of_code, lag_deg=0.0, log=lambda line: None)
     message = str(info.value)
     print(message)
     assert "no code brackets" in message
@@ -210,25 +242,89 @@ def test_search_refuses_unbracketed_target(crossing):
 
 def test_search_refuses_falling_phase():
     phases = {code: -60.0 - 2.0 * code for code in range(32)}
-    with pytest.raises(TrimError, match="rise"):
+    with pytest.raises(PartError, match="rise"):
         table_search(phases)
 
 
 def test_search_refuses_non_monotonic_middle():
     phases = linear_table(11.3)
     phases[15] = -150.0
-    with pytest.raises(TrimError, match="monotonic"):
+    with pytest.raises(PartError, match="monotonic"):
         table_search(phases)
 
 
 def test_search_passes_on_record_errors():
     def phase_of_code(code):
         if code == 15:
-            raise TrimError("record code_15.csv not found")
+            raise RecordError("record code_15.csv not found")
         return linear_table(11.3)[code]
 
-    with pytest.raises(TrimError, match="code_15.csv"):
+    with pytest.raises(RecordError, match="code_15.csv"):
         search(phase_of_code, log=lambda line: None)
+
+
+@pytest.mark.parametrize("lag", [-0.5, 20.5, math.nan, math.inf])
+def test_search_refuses_lag_outside_range(lag):
+    with pytest.raises(ValueError, match=f"lag of {lag} deg is outside"):
+        table_search(linear_table(11.3), lag_deg=lag)
+
+
+def test_search_accepts_lag_range_ends():
+    low, high = LAG_RANGE_DEG
+    for lag in (low, high):
+        result, _, _ = table_search(linear_table(11.3, offset=-lag), lag_deg=lag)
+        assert result.code == 11
+
+
+@pytest.mark.parametrize("crossing, pair, neighbours", [
+    (0.2, (0, 1), (2,)),
+    (30.8, (30, 31), (29,)),
+    (16.6, (16, 17), (15, 18)),
+])
+def test_search_reads_each_existing_pair_neighbour(crossing, pair, neighbours):
+    result, order, _ = table_search(linear_table(crossing))
+    print(f"crossing {crossing}: read {order}")
+    assert set(pair) | set(neighbours) <= set(order)
+    assert -1 not in order and 32 not in order
+
+
+# Swap two codes just outside the final pair, where the bisection never reads
+@pytest.mark.parametrize("crossing, reversed_pair", [(17.4, (16, 17)), (16.4, (17, 18))],
+                         ids=["below the pair", "above the pair"])
+def test_search_refuses_reversal_next_to_pair(crossing, reversed_pair):
+    phases = linear_table(crossing)
+    lower, upper = reversed_pair
+    phases[lower], phases[upper] = phases[upper], phases[lower]
+    with pytest.raises(PartError) as info:
+        table_search(phases)
+    message = str(info.value)
+    print(message)
+    assert "not monotonic" in message
+    expected = f"code {lower} gives {phases[lower]:.2f} deg, code {upper} gives {phases[upper]:.2f} deg"
+    assert expected in message
+
+
+def test_search_refuses_equal_neighbours():
+    phases = linear_table(11.3)
+    phases[10] = phases[11]
+    with pytest.raises(PartError, match="code 10 gives .* code 11 gives"):
+        table_search(phases)
+
+
+def wrapped_table(start=-182.0, slope=3.0):
+    return {code: wrapped_difference(start + slope * code, 0.0) for code in range(32)}
+
+
+def test_search_unwraps_phase_past_minus_180():
+    phases = wrapped_table()
+    assert phases[0] == pytest.approx(178.0) and phases[1] == pytest.approx(-179.0)
+    result, order, lines = table_search(phases, lag_deg=10.0)
+    print(lines)
+    assert result.code == 27
+    assert result.phase_deg == pytest.approx(-101.0)
+    assert result.error_deg == pytest.approx(-1.0)
+    assert result.readings[0] == pytest.approx(-182.0)
+    assert "code  0: phase -182.000 deg" in lines[0]
 
 
 # Search on the synthetic biquad records
@@ -256,15 +352,15 @@ def test_case_lag_matters(name):
     case = cases.CASES[name]
     folder = CASE_DIR / name
     result = search(lambda code: tone_phase_deg(read_record(folder / f"code_{code:02d}.csv")),
-                    log=lambda line: None)
+                    lag_deg=0.0, log=lambda line: None)
     assert result.code != case.known_code
 
 
-def test_cli_returns_known_code():
-    completed = run_cli(CASE_DIR / "crossing_above")
+def test_cli_with_case_lag_returns_known_code():
+    completed = run_case_cli("crossing_above")
     print(completed.stdout)
     assert completed.returncode == 0
-    values = dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line)
+    values = cli_values(completed)
     case = cases.CASES["crossing_above"]
     assert int(values["code"]) == case.known_code
     assert abs(float(values["residual_pct"]) - exact_residual_pct(case, case.known_code)) < 0.1
@@ -278,47 +374,119 @@ def test_cli_with_lag():
     assert f"code = {case.known_code}\n" in completed.stdout
 
 
+def test_cli_default_lag_is_the_nominal_lag(tmp_path):
+    case = cases.Case(11.3, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG)
+    folder = write_case(tmp_path / "nominal_lag", case)
+    completed = run_cli(folder)
+    assert completed.returncode == 0
+    assert f"lag {LPO_LAG_WITH_TESTER_LOAD_DEG:.2f})" in completed.stdout
+    assert int(cli_values(completed)["code"]) == case.known_code == 11
+
+
+def test_cli_without_lag_misses_a_lagged_part(tmp_path):
+    case = cases.Case(11.3, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG)
+    folder = write_case(tmp_path / "nominal_lag", case)
+    completed = run_cli(folder, "--lag-deg", 0)
+    assert completed.returncode == 0
+    code = int(cli_values(completed)["code"])
+    print(f"trimmed for 0 deg: code {code}")
+    assert code >= case.known_code + 2
+
+
+def test_cli_unwraps_phase_past_minus_180(tmp_path):
+    folder = write_phase_records(tmp_path / "wrapped", wrapped_table())
+    assert tone_phase_deg(read_record(folder / "code_00.csv")) == pytest.approx(178.0, abs=0.1)
+    completed = run_cli(folder, "--lag-deg", 10)
+    assert completed.returncode == 0
+    values = cli_values(completed)
+    assert int(values["code"]) == 27
+    assert float(values["phase_deg"]) == pytest.approx(-101.0, abs=0.1)
+
+
+# DAC glitch next to the crossing
+
+GLITCH = cases.Case(16.3, glitch={17: -1.2}, about="code 17 falls 1.2 LSB below its place")
+CLEAN = cases.Case(16.3, about="the same part without the glitch")
+
+
+def test_glitch_reverses_codes_16_and_17():
+    assert cases.f0_hz(GLITCH, 17) < cases.f0_hz(GLITCH, 16) < TONE_HZ < cases.f0_hz(GLITCH, 18)
+    assert cases.lp_phase_deg(GLITCH, 17) < cases.lp_phase_deg(GLITCH, 16) < -90.0
+    assert GLITCH.known_code == CLEAN.known_code == 16
+
+
+def test_glitch_part_is_refused(tmp_path):
+    folder = write_case(tmp_path / "glitch", GLITCH)
+    with pytest.raises(PartError) as info:
+        search(lambda code: tone_phase_deg(read_record(folder / f"code_{code:02d}.csv")),
+               lag_deg=0.0, log=print)
+    message = str(info.value)
+    print(message)
+    assert "not monotonic" in message
+    assert "code 16 gives" in message and "code 17 gives" in message
+
+
+def test_glitch_part_is_a_bad_part_through_cli(tmp_path):
+    folder = write_case(tmp_path / "glitch", GLITCH)
+    completed = run_cli(folder, "--lag-deg", 0)
+    assert completed.returncode == EXIT_BAD_PART
+    assert "part refused" in completed.stderr and "code 16 gives" in completed.stderr
+    assert "code = " not in completed.stdout
+
+
+def test_clean_part_returns_code_16(tmp_path):
+    folder = write_case(tmp_path / "clean", CLEAN, index=1)
+    completed = run_cli(folder, "--lag-deg", 0)
+    assert completed.returncode == 0
+    values = cli_values(completed)
+    assert int(values["code"]) == 16
+    assert float(values["phase_deg"]) == pytest.approx(cases.lp_phase_deg(CLEAN, 16), abs=0.1)
+    read = {int(line.split()[1].rstrip(":")) for line in completed.stdout.splitlines()
+            if line.startswith("code ") and ":" in line}
+    assert {15, 16, 17, 18} <= read
+
+
 # Refusals
 
 def test_missing_record_fails():
-    with pytest.raises(TrimError) as info:
+    with pytest.raises(RecordError) as info:
         case_search("missing_record")
     print(info.value)
     assert "code_16.csv" in str(info.value)
 
 
-def test_missing_record_fails_through_cli():
-    completed = run_cli(CASE_DIR / "missing_record")
-    print(completed.stderr)
-    assert completed.returncode == 1
+def test_missing_record_is_a_bad_record_through_cli():
+    completed = run_case_cli("missing_record")
+    assert completed.returncode == EXIT_BAD_RECORD
     assert completed.stderr.startswith("trim: error: ")
     assert "code_16.csv" in completed.stderr
     assert "code = " not in completed.stdout
 
 
-def test_missing_folder_fails_through_cli(tmp_path):
+def test_missing_folder_is_a_bad_record_through_cli(tmp_path):
     completed = run_cli(tmp_path / "absent")
-    assert completed.returncode == 1
+    assert completed.returncode == EXIT_BAD_RECORD
     assert "absent" in completed.stderr
 
 
 def test_garbled_record_fails():
-    with pytest.raises(TrimError) as info:
+    with pytest.raises(RecordError) as info:
         case_search("garbled_record")
     print(info.value)
     assert "code_09.csv" in str(info.value)
     assert "garbled" in str(info.value)
 
 
-def test_garbled_record_fails_through_cli():
-    completed = run_cli(CASE_DIR / "garbled_record")
-    assert completed.returncode == 1
+def test_garbled_record_is_a_bad_record_through_cli():
+    completed = run_case_cli("garbled_record")
+    assert completed.returncode == EXIT_BAD_RECORD
     assert "code_09.csv" in completed.stderr
+    assert "code = " not in completed.stdout
 
 
 @pytest.mark.parametrize("name", ["f0_too_high", "f0_too_low"])
 def test_out_of_range_fails(name):
-    with pytest.raises(TrimError) as info:
+    with pytest.raises(PartError) as info:
         case_search(name)
     message = str(info.value)
     print(message)
@@ -327,11 +495,42 @@ def test_out_of_range_fails(name):
 
 
 @pytest.mark.parametrize("name", ["f0_too_high", "f0_too_low"])
-def test_out_of_range_fails_through_cli(name):
-    completed = run_cli(CASE_DIR / name)
-    assert completed.returncode == 1
+def test_out_of_range_is_a_bad_part_through_cli(name):
+    completed = run_case_cli(name)
+    assert completed.returncode == EXIT_BAD_PART
     assert "no code brackets" in completed.stderr
     assert "code = " not in completed.stdout
+
+
+def test_falling_phase_is_a_bad_part_through_cli(tmp_path):
+    folder = write_phase_records(tmp_path / "falling", {0: -60.0, 31: -120.0})
+    completed = run_cli(folder, "--lag-deg", 0)
+    assert completed.returncode == EXIT_BAD_PART
+    assert "does not rise" in completed.stderr
+
+
+def test_dead_output_is_a_bad_part_through_cli(tmp_path):
+    folder = write_phase_records(tmp_path / "dead", {0: -120.0, 31: -60.0})
+    path = folder / "code_00.csv"
+    rows = path.read_text().splitlines()
+    rows[1:] = [",".join(row.split(",")[:2] + ["4.0e-06"]) for row in rows[1:]]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(PartError, match="no tone .* on the LPO"):
+        tone_phase_deg(read_record(path))
+    completed = run_cli(folder, "--lag-deg", 0)
+    assert completed.returncode == EXIT_BAD_PART
+    assert "code_00.csv" in completed.stderr
+
+
+def test_flat_input_is_a_bad_record_through_cli(tmp_path):
+    folder = write_phase_records(tmp_path / "no_input", {0: -120.0, 31: -60.0})
+    path = folder / "code_31.csv"
+    rows = path.read_text().splitlines()
+    rows[1:] = [",".join([row.split(",")[0], "1.0e-06", row.split(",")[2]]) for row in rows[1:]]
+    path.write_text("\n".join(rows) + "\n")
+    completed = run_cli(folder, "--lag-deg", 0)
+    assert completed.returncode == EXIT_BAD_RECORD
+    assert "code_31.csv" in completed.stderr and "no tone on the input" in completed.stderr
 
 
 @pytest.mark.parametrize("args", [["--q", "abc"], ["--q", "0"], ["--lag-deg", "nan"], []])
@@ -339,6 +538,18 @@ def test_cli_bad_argument(args):
     extra = [] if not args else [CASE_DIR / "crossing_above"]
     completed = run_cli(*extra, *args)
     assert completed.returncode == 2
+
+
+@pytest.mark.parametrize("value", ["-0.5", "20.5", "90"])
+def test_cli_refuses_lag_outside_range(value):
+    completed = run_cli(CASE_DIR / "crossing_above", "--lag-deg", value)
+    assert completed.returncode == 2
+    assert f"lag of {float(value)} deg is outside" in completed.stderr
+    assert "code = " not in completed.stdout
+
+
+def test_exit_codes_are_distinct():
+    assert len({0, 2, EXIT_BAD_RECORD, EXIT_BAD_PART}) == 4
 
 
 # Record reader
@@ -418,4 +629,12 @@ def test_load_lag_known_values():
     assert load_lag_deg(1e3, 2e-12) == pytest.approx(0.7200, abs=1e-3)
     assert load_lag_deg(1e3, 4e-12) == pytest.approx(1.4398, abs=1e-3)
     assert load_lag_deg(1e3, 2e-12, freq=2e6) == pytest.approx(1.4398, abs=1e-3)
-    assert trim_lag_deg() == pytest.approx(LPO_LAG_DEG + 0.7200, abs=1e-3)
+
+
+def test_default_lag_includes_tester_load():
+    low, high = LAG_RANGE_DEG
+    print(f"default lag {LPO_LAG_WITH_TESTER_LOAD_DEG:.3f} deg")
+    assert trim_lag_deg() == LPO_LAG_WITH_TESTER_LOAD_DEG
+    assert load_lag_deg(TESTER_LOAD_OHM, TESTER_LOAD_F) < LPO_LAG_WITH_TESTER_LOAD_DEG
+    assert low < LPO_LAG_WITH_TESTER_LOAD_DEG < high
+    assert inspect.signature(search).parameters["lag_deg"].default == LPO_LAG_WITH_TESTER_LOAD_DEG

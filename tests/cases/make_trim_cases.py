@@ -28,6 +28,7 @@ class Case:
     lag_deg: float = 0.0
     drop: int = None
     garble: int = None
+    glitch: dict = None
     codes: tuple = tuple(CODES)
     about: str = ""
 
@@ -61,8 +62,10 @@ CASES = {
 }
 
 
+# Shift the DAC current of a glitched code by the given number of LSBs
 def f0_hz(case, code):
-    return case.f_base_hz * (36 + code) / 52
+    units = 36 + code + (case.glitch or {}).get(code, 0.0)
+    return case.f_base_hz * units / 52
 
 
 def lp_response(freq, f0, q=Q):
@@ -122,21 +125,26 @@ def readme_text(name, case):
     return "\n".join(lines) + "\n"
 
 
+def write_case(folder, case, rng):
+    folder = Path(folder)
+    folder.mkdir(parents=True)
+    written = 0
+    for code in case.codes:
+        text = record_text(case, code, rng)
+        if code == case.drop:
+            continue
+        (folder / f"code_{code:02d}.csv").write_text(text)
+        written += 1
+    return written
+
+
 def write_cases(out_dir=OUT_DIR):
     out_dir.mkdir(parents=True, exist_ok=True)
     for index, (name, case) in enumerate(CASES.items()):
         folder = out_dir / name
         if folder.exists():
             shutil.rmtree(folder)
-        folder.mkdir()
-        rng = np.random.default_rng([SEED, index])
-        written = 0
-        for code in case.codes:
-            text = record_text(case, code, rng)
-            if code == case.drop:
-                continue
-            (folder / f"code_{code:02d}.csv").write_text(text)
-            written += 1
+        written = write_case(folder, case, np.random.default_rng([SEED, index]))
         (folder / "README.md").write_text(readme_text(name, case))
         print(f"{name}: F_BASE {case.f_base_hz / 1e3:.3f} kHz, known code {case.known_code}, "
               f"{written} records")
