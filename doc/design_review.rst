@@ -120,9 +120,10 @@ Second review
    * - S4
      - Residual DC moves f0 after trim by about 1.2 % a side.
      - serious
-     - The trim runs at 0.5 uA of input DC, the middle of the allowed range, and the trimmed
-       part is judged at 0 and at 1 uA. Both figures are held to f0_trimmed and q_trimmed.
-     - trim at all (two f0_khz and q values)
+     - The trim runs at 0.7 uA of input DC, where f0 lies midway between 0 and 1 uA, and the
+       trimmed part is judged at -1, 0 and +1 uA. Every figure is held to f0_trimmed and
+       q_trimmed.
+     - trim at all (three f0_khz and q values)
    * - S5
      - LPO pedestal runs out at -40 C with -1 uA of residual DC.
      - serious
@@ -151,7 +152,8 @@ Design changes from simulation
      - every bench at ss_cold
    * - D2
      - DIBL of the hv NMOS at L = 0.5 um set the follower current by the supply (f0 -16 % at
-       ss_cold, ripple into x).
+       ss_cold, ripple into x), seen in single-device runs and an early exccii block bench on
+       the schematic.
      - serious
      - M1 to M3 use L = 2 um.
      - range and psr at all
@@ -164,13 +166,174 @@ Design changes from simulation
      - trim (q) and func at all
    * - D4
      - Mirror mismatch at L = 0.5 um spread Q after trim from 0.85 to 1.20 over 20 samples, and
-       three samples had no bracketing code.
+       three samples had no bracketing code (the first ``signoff run``, trim bench at tt, 20
+       samples, schematic).
      - serious
      - Signal mirrors at L = 1 um and bias mirrors at L = 2 um.
      - trim at tt, 20 mismatch samples (q_trimmed_mismatch)
    * - D5
      - The NMOS followers (k about 0.73) and PMOS followers (k about 0.88) had unequal slopes,
-       which gave 1.04 % of second harmonic at ss_cold.
+       which gave 1.04 % of second harmonic at ss_cold (``signoff sim`` thd at ss_cold, and
+       single-device runs of M2 and M5 for k, schematic).
      - serious
      - PMOS follower units narrowed from 7.5 um to 3 um.
      - thd at ss_cold
+
+Review of the first cut
+-----------------------
+
+The first cut was run again by reviewers at the stated corners, and its benches, trim and
+checks were tried on cases they had not been tuned on. Each case below was fixed at its cause,
+and no limit was eased. Figures are from ``signoff sim`` on the schematic unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At idle the pmos line cascodes MP1C and MQ1C sat 70 mV into triode at ff_hot, the nmos
+       line mains 38 mV into triode at ss, 85 C, 3.0 V, and the input-branch sink had no margin
+       at ss_cold. The cascode gates came from rhigh-fed diodes that follow the supply and the
+       resistor corner, not ISET.
+     - serious
+     - Cascode bias fed ISET/8, from replicas of the line cascodes on long triode devices, VMID
+       at 9/20 of VDD, and more headroom in the output mirror (notes on the cascode bias and the
+       output mirror).
+     - margin and margin_crossings rows (margin bench, all corners and both ends of temperature
+       and supply)
+   * - F2
+     - At ff, -40 C, 3.6 V with -1 uA of DC the operating point landed with VMID near 0.9 V, and
+       thd found no operating point at code 6. A power-up at tt, code 14 stopped at about 8 us.
+     - serious
+     - The low state is ngspice's fallback transient operating point stopping before the vmid
+       filter settles, not a state of the circuit: a power-up into that crossing settles at
+       1.80 V. The benches start from node sets at 0.45 VDD, and the power-up stall is numerical
+       at the IREF node, so the start-up bench holds the step to 5 ns.
+     - startup_vmid, startup_core (start-up bench, all corners, +1 and -1 uA) and
+       startup_fast_cold (ff, -40 C, 3.6 V)
+   * - F3
+     - psr, thd, noise, step and idd ran at code 16 while the trim picks 14, 25 and 6 at the
+       three corners. At the trimmed code psr at ss_cold was 27.0 nA, thd at ff_hot 0.28 % and
+       dynamic range at ff_hot 44.4 dB.
+     - serious
+     - Each of these benches first finds by a short AC bisection the code whose band-pass peak
+       lies nearest 1.00 MHz (``benches/trimmed_code.sp``) and prints it.
+     - psr, thd, noise, step and idd at all corners (each prints code)
+   * - F4
+     - The 5.9 degree LPO lag was measured into the 10 kOhm bench load but applied to records
+       taken into the tester's 1 kOhm with 2 pF, which left about 0.5 degrees uncorrected. The
+       part was judged at 0 and +1 uA only, and f0 at 1 uA sits about 1 % above f0 at 0 uA at
+       ss_cold.
+     - serious
+     - The trim bench measures the lag into the tester's own load at the trimmed code, the
+       nominal lag is taken from it at tt, the records are taken at 0.7 uA of DC, and the part
+       is judged at -1, 0 and +1 uA.
+     - trim at all corners (lp_lag_deg, three f0_khz and q values)
+   * - F5
+     - The trim CLI trimmed for 0 degrees of lag by default, missed a 1.2 LSB DAC glitch beside
+       the crossing, refused a bracketing part whose phase wrapped past -180 degrees, and gave a
+       bad part and a bad record the same exit code.
+     - serious
+     - Default lag is the nominal lag, a lag outside 0 to 20 degrees is refused, the codes on
+       each side of the final pair are read and a non-monotonic part is refused, every phase is
+       unwrapped against the target, and exit 3 (bad record) and 4 (bad part) are distinct.
+     - ``tests/test_trim.py``
+   * - F6
+     - The f0 and Q measurement of the trim bench and the peak finder of the drift report had no
+       known-answer test.
+     - minor
+     - Both moved to ``inspilo/measure.py`` and are tested on synthetic biquads of known f0 and
+       Q, at the benches' own frequency grids.
+     - ``tests/test_measure.py``
+   * - F7
+     - The netlist check never used its list of kit devices and never read the top level, so a
+       leaf with V, B, R and E elements passed.
+     - minor
+     - Every element inside the IP must be a kit device or a project cell, the top level's
+       declared wire loads excepted by name, and the top level is checked too.
+     - ``tests/test_check_netlist.py``, ``make netlists``
+   * - F8
+     - The step bench measured the first trough over the first peak, not the second positive
+       peak over the first.
+     - minor
+     - It now measures the second positive peak over the first.
+     - step_ringing at all corners
+   * - F9
+     - The failure notes cited exccii and vmid block benches that were never committed.
+     - minor
+     - The block benches of exccii, tdac, cfilt, vmid and iout are committed, and each note names
+       the bench and the design state of its figures.
+     - ``make crossings`` runs every block bench
+   * - F10
+     - The README's test time was stale, three design entries named no run, and ``make`` wrote
+       ``/.xschem`` with HOME unset.
+     - minor
+     - The README gives the time of the last clean-clone run, D2, D4 and D5 name their runs, and
+       xschem's user folder lives in ``build/``.
+     - ``.ci/run`` with an empty HOME
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+One more reading of the plan for the layout, extraction and model found the cases below before
+that work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic's cap_cmim generator clamps w and l to 30 um and only warns, so 68.7 um units would
+       come out 1.36 pF and f0 would rise about five times.
+     - serious
+     - ``layout/cfilt.tcl`` passes wmax and lmax of 75 um and stops if a unit comes out clamped.
+     - LVS of cfilt (``signoff/cfilt.toml``), cfilt block bench
+   * - L2
+     - A 10 % z1- copy slip moves Q by only 4 %, and no row catches it.
+     - serious
+     - The second circuit fault is D3 and D4 swapped at the top level, caught by model_f0.
+     - pending with the model (fault-code-pins)
+   * - L3
+     - The model's parameters would leave out the capacitor corner, the mirror poles and the
+       wire loads.
+     - serious
+     - The exccii block bench reads every copy as a complex gain at 1 MHz at the ISET of codes
+       0, 16 and 31, and the cfilt bench gives C1 and C2 at each corner.
+     - pending with the model
+   * - L4
+     - The DC shift of Rx1 was missing from the trim budget.
+     - serious
+     - The trim runs at 0.7 uA of DC and the part is judged at -1, 0 and +1 uA (F4).
+     - trim at all corners
+   * - L5
+     - Halving only the odd follower devices would mix unit sizes between M2 and M3.
+     - minor
+     - Every follower unit is halved, 14 : 26 : 32.
+     - LVS of exccii, trim (q) on the extracted core
+   * - L6
+     - The headroom budget assumed body bias on M4, whose well sits on its own source.
+     - minor
+     - The margin bench reads every device's margin from the simulated operating point.
+     - margin and margin_crossings rows
+   * - L7
+     - vmid's share of supply rejection is about 16 nA at ff_hot, over its 15 nA allowance.
+     - minor
+     - None needed while psr holds.
+     - psr at all corners
+   * - L8
+     - The measured k is lower than the budget's 0.92, so the THD and DC estimates are
+       optimistic.
+     - minor
+     - The rows use measured figures.
+     - range, thd and trim at all corners

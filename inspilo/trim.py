@@ -22,10 +22,9 @@ def load_lag_deg(ohm, farad, freq=TONE_HZ):
     return math.degrees(math.atan(2 * math.pi * freq * ohm * farad))
 
 
-# Lag of the x1-to-LPO path at 1 MHz as the tester sees it, so the tester load is included:
-# 5.9 deg from the typical schematic run plus the lag of 1 kOhm with 2 pF at LPO.
-# The trim aims this far below -90 unless told otherwise.
-LPO_LAG_WITH_TESTER_LOAD_DEG = 5.9 + load_lag_deg(TESTER_LOAD_OHM, TESTER_LOAD_F)
+# Lag of the x1-to-LPO path at 1 MHz, measured into the tester's own load (lp_lag_deg of the
+# trim bench at tt). The trim aims this far below -90 unless told otherwise.
+LPO_LAG_WITH_TESTER_LOAD_DEG = 6.24
 LAG_RANGE_DEG = (0.0, 20.0)
 
 # exit status of the command line
