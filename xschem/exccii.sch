@@ -113,14 +113,14 @@ C {lab_pin.sym} 320 870 0 1 {name=lMPIC_s lab=in_p}
 C {lab_pin.sym} 280 900 0 0 {name=lMPIC_g lab=vbp}
 C {lab_pin.sym} 320 930 0 1 {name=lMPIC_d lab=n1}
 C {lab_pin.sym} 320 900 0 1 {name=lMPIC_b lab=VDD}
-T {M1: 7 units of 5u/2u, L=2u keeps DIBL off the loop} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M1 l=2u w=35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M1: 7 units of 5u/2u, each drawn as two halves, L=2u keeps DIBL off the loop} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M1 l=2u w=35u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 1 {name=lM1_d lab=n1}
 C {lab_pin.sym} 580 900 0 0 {name=lM1_g lab=n1}
 C {lab_pin.sym} 620 930 0 1 {name=lM1_s lab=Y}
 C {lab_pin.sym} 620 900 0 1 {name=lM1_b lab=VSS}
-T {M4: 7 units of 3u/0.5u, well on Y, k matched to the NMOS side} 940 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=M4 l=0.5u w=21u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, k matched to the NMOS side} 940 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=M4 l=0.5u w=21u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 870 0 1 {name=lM4_s lab=Y}
 C {lab_pin.sym} 880 900 0 0 {name=lM4_g lab=n4}
 C {lab_pin.sym} 920 930 0 1 {name=lM4_d lab=n4}
@@ -140,25 +140,25 @@ C {lab_pin.sym} 1520 900 0 1 {name=lMNI_b lab=VSS}
 
 T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode and the loop delay} 0 1230 0 0 0.4 0.4 {}
 T {M2: 13 units, 0.93 ISET at IC 0.15} 40 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1350 0 0 {name=M2 l=2u w=65u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1350 0 0 {name=M2 l=2u w=65u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 1 {name=lM2_d lab=sp1}
 C {lab_pin.sym} -20 1350 0 0 {name=lM2_g lab=n1}
 C {lab_pin.sym} 20 1380 0 1 {name=lM2_s lab=X1}
 C {lab_pin.sym} 20 1350 0 1 {name=lM2_b lab=VSS}
 T {M5: 13 units, well on Y} 340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1350 0 0 {name=M5 l=0.5u w=39u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1350 0 0 {name=M5 l=0.5u w=39u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1320 0 1 {name=lM5_s lab=X1}
 C {lab_pin.sym} 280 1350 0 0 {name=lM5_g lab=n4}
 C {lab_pin.sym} 320 1380 0 1 {name=lM5_d lab=sn1}
 C {lab_pin.sym} 320 1350 0 1 {name=lM5_b lab=Y}
 T {M3: 16 units} 640 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1350 0 0 {name=M3 l=2u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1350 0 0 {name=M3 l=2u w=80u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1320 0 1 {name=lM3_d lab=sp2}
 C {lab_pin.sym} 580 1350 0 0 {name=lM3_g lab=n1}
 C {lab_pin.sym} 620 1380 0 1 {name=lM3_s lab=X2}
 C {lab_pin.sym} 620 1350 0 1 {name=lM3_b lab=VSS}
 T {M6: 16 units, well on Y} 940 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1350 0 0 {name=M6 l=0.5u w=48u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1350 0 0 {name=M6 l=0.5u w=48u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1320 0 1 {name=lM6_s lab=X2}
 C {lab_pin.sym} 880 1350 0 0 {name=lM6_g lab=n4}
 C {lab_pin.sym} 920 1380 0 1 {name=lM6_d lab=sn2}

@@ -1,0 +1,910 @@
+# exccii layout
+
+# assign follower half units to the slots of the lower rows
+# The upper rows are the point images of these, so M1 to M3 (and M4 to M6) share the array centre.
+set follower_units {7 13 16}
+set slots_inner {3 2 3 1 2 3 3 2 1 3 2 3 3 2 1 3 2 3}
+set slots_outer {2 3 1 2 3 2 1 3 2 3 2 1 3 2 3 1 3 2}
+
+# set follower and bus pitches (um)
+set nmos_pitch 3.0
+set pmos_pitch 2.8
+set bus_pitch 0.7
+
+# derive the outer rows and rings from the bus pitch
+set fn_bus_top -3.7
+set fp_bus_top -2.675
+set fn_outer_y [expr {$fn_bus_top - 4 * $bus_pitch - 1.825}]
+set fp_outer_y [expr {$fp_bus_top - 4 * $bus_pitch - 1.325}]
+set fn_ring_y [expr {1.975 - $fn_outer_y}]
+set fp_ring_y [expr {1.5 - $fp_outer_y}]
+set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
+
+# place the sensing line trunks
+set sp_trunk 4.0
+set sp2_trunk 3.0
+
+# stack the arrays with the cascode gate lines between them
+set fn_y 0.0
+set vbp_y [expr {$fn_y - $fn_ring_y - 1.0}]
+set vbn_y [expr {$vbp_y - 0.7}]
+set fp_y [expr {$fn_y - $fn_ring_y - 0.5 - 1.18 - $fp_well_y}]
+
+proc fail {message} {
+    puts stderr "exccii.tcl: $message"
+    exit 1
+}
+
+# snap to the 5 nm grid
+proc um {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# draw a via with 0.3 um pads on both metals
+proc via {level x y} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    rect [lindex $metals [expr {$level - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect [lindex $metals $level] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# stack vias
+# The middle metals get 0.3 by 0.5 um pads to meet their minimum area.
+proc stack {from to x y} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+        if {$level > $from} {
+            rect [lindex $metals [expr {$level - 1}]] [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+# draw a tap strip with one row of contacts
+proc tap {type x1 y1 x2 y2} {
+    set diffusion [dict get {p hvpsd n hvnsd} $type]
+    set contact [dict get {p hvpsc n hvnsc} $type]
+    rect $diffusion $x1 $y1 $x2 $y2
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect $contact [expr {min($x1, $x2) + 0.17}] [expr {$middle - 0.08}] [expr {max($x1, $x2) - 0.17}] [expr {$middle + 0.08}]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        rect $contact [expr {$middle - 0.08}] [expr {min($y1, $y2) + 0.17}] [expr {$middle + 0.08}] [expr {max($y1, $y2) - 0.17}]
+    }
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc ring {type x1 y1 x2 y2 width} {
+    tap $type [expr {$x1 - $width}] [expr {$y1 - $width}] $x1 [expr {$y2 + $width}]
+    tap $type $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]
+    tap $type $x1 [expr {$y1 - $width}] $x2 $y1
+    tap $type $x1 $y2 $x2 [expr {$y2 + $width}]
+}
+
+# generate each kit device once and place copies by their origin
+proc device {key kind params} {
+    global cell_of geometry
+    set full [dict merge [sg13g2::${kind}_defaults] \
+        {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0} $params]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind scratch_$key {*}$full
+    set cell_of($key) [instance list celldef scratch_$key]
+    select cell scratch_$key
+    delete
+    set geometry($key) $full
+    check_device $key [dict get {sg13_hv_nmos hvndiff sg13_hv_pmos hvpdiff} $kind]
+}
+
+# The wiring follows the generator's spacing rules, written out in the geometry procs below,
+# so the diffusion and gate contact of every generated cell are checked against them.
+proc check_device {key diffusion} {
+    global cell_of geometry
+    set nf [dict get $geometry($key) nf]
+    set w [dict get $geometry($key) w]
+    set centre [expr {-0.095 * [gate_side $key]}]
+    set expected [list [contact_x $key -0.15 0] [expr {$centre - $w / 2.0}] \
+        [contact_x $key 0.15 $nf] [expr {$centre + $w / 2.0}] [gate_y $key 0]]
+    load $cell_of($key)
+    select top cell
+    select area $diffusion
+    set drawn [select bbox]
+    select top cell
+    select area polycont
+    lassign [select bbox] -> low -> high
+    lappend drawn [expr {($low + $high) / 2.0}]
+    load exccii_draw
+    foreach value $drawn target $expected {
+        if {abs($value - $target) > 0.006} {
+            fail "device $key is drawn at {$drawn}, the script expects {$expected}"
+        }
+    }
+}
+
+proc place {key x y {orient 0}} {
+    global cell_of
+    box values 0 0 0 0
+    getcell $cell_of($key) $orient child 0 0 parent [um $x] [um $y]
+}
+
+# locate contacts, strips and gate contacts of a device
+proc contact_x {key x k} {
+    global geometry
+    set l [dict get $geometry($key) l]
+    set nf [dict get $geometry($key) nf]
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc finger_x {key x k} {
+    global geometry
+    set l [dict get $geometry($key) l]
+    set nf [dict get $geometry($key) nf]
+    return [expr {$x + ($k + 0.5 - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc gate_side {key} {
+    global geometry
+    return [expr {[dict get $geometry($key) topc] ? 1 : -1}]
+}
+
+proc strip_y {key y end} {
+    global geometry
+    set w [dict get $geometry($key) w]
+    set centre [expr {$y - 0.095 * [gate_side $key]}]
+    if {$end eq "low"} {
+        return [expr {$centre - $w / 2.0 + 0.07}]
+    }
+    return [expr {$centre + $w / 2.0 - 0.07}]
+}
+
+proc gate_y {key y} {
+    global geometry
+    set w [dict get $geometry($key) w]
+    return [expr {$y + [gate_side $key] * ($w / 2.0 + 0.125)}]
+}
+
+proc gate_half {key} {
+    global geometry
+    return [expr {[dict get $geometry($key) l] / 2.0 - 0.02}]
+}
+
+# draw a gate bar over a row of gate contacts
+proc gate_bar {key y x1 x2} {
+    set g [gate_y $key $y]
+    set side [gate_side $key]
+    rect metal1 $x1 [expr {$g - 0.08 * $side}] $x2 [expr {$g + 0.16 * $side}]
+}
+
+# draw half of a point-symmetric array and its image turned by 180 degrees
+proc twice {layer x1 y1 x2 y2} {
+    global centre_x centre_y
+    rect $layer [expr {$centre_x + $x1}] [expr {$centre_y + $y1}] [expr {$centre_x + $x2}] [expr {$centre_y + $y2}]
+    rect $layer [expr {$centre_x - $x1}] [expr {$centre_y - $y1}] [expr {$centre_x - $x2}] [expr {$centre_y - $y2}]
+}
+
+proc twice_via {x y {to 2}} {
+    global centre_x centre_y
+    stack 1 $to [expr {$centre_x + $x}] [expr {$centre_y + $y}]
+    stack 1 $to [expr {$centre_x - $x}] [expr {$centre_y - $y}]
+}
+
+proc twice_place {key x y} {
+    global centre_x centre_y
+    place $key [expr {$centre_x + $x}] [expr {$centre_y + $y}]
+    place $key [expr {$centre_x - $x}] [expr {$centre_y - $y}] 180
+}
+
+# find the x of a follower slot
+# Both rows sit on one grid half a pitch apart, so the stubs of facing rows interleave.
+proc row_x {pitch row slot count} {
+    set centre [expr {($count - 1) / 2 + 0.5}]
+    set shift [expr {$row == 1 ? $pitch / 4.0 : -$pitch / 4.0}]
+    return [expr {$pitch * ($slot - $centre) + $shift}]
+}
+
+# size the tap ring around a follower array
+proc ring_half {key pitch gap} {
+    global slots_outer slots_inner
+    set edge 0.0
+    foreach row {0 1} count [list [llength $slots_outer] [llength $slots_inner]] {
+        foreach slot [list -1 $count] {
+            set edge [expr {max($edge, abs([row_x $pitch $row $slot $count]))}]
+        }
+    }
+    return [expr {$edge + [contact_x $key 0 1] + 0.15 + $gap}]
+}
+
+# draw a follower array
+# Rows 0 and 1 lie below the centre and are drawn again turned about it, each pair of rows
+# with its buses in the channel between them.
+proc follower_array {spec} {
+    global centre_x centre_y slots_inner slots_outer
+    dict with spec {}
+    set centre_x $x
+    set centre_y $y
+    set half [gate_half $up]
+    set offset [expr {[contact_x $up 0 1]}]
+
+    # place rows 0 and 1 with end dummies
+    set counts [list [llength $slots_outer] [llength $slots_inner]]
+    foreach row {0 1} key [list $down $up] row_y [list $outer_y $inner_y] count $counts {
+        for {set slot -1} {$slot <= $count} {incr slot} {
+            set unit_x [row_x $pitch $row $slot $count]
+            twice_place $key $unit_x $row_y
+            dict set units $row $slot $unit_x
+        }
+        dict set last $row [expr {$count - 1}]
+    }
+
+    # draw gate bars over the active units
+    foreach row {0 1} key [list $down $up] row_y [list $outer_y $inner_y] {
+        set first [expr {[dict get $units $row 0] - $half}]
+        set end [expr {[dict get $units $row [dict get $last $row]] + $half}]
+        set g [gate_y $key $row_y]
+        set side [gate_side $key]
+        twice metal1 $first [expr {$g - 0.08 * $side}] $end [expr {$g + 0.16 * $side}]
+        dict set bar_y $row $g
+    }
+
+    # join the inner bars across the centre
+    set inner_bar [expr {[dict get $bar_y 1] + 0.16}]
+    foreach link_x {0.0 12.0} {
+        twice metal1 [expr {$link_x - 0.15}] $inner_bar [expr {$link_x + 0.15}] [expr {-$inner_bar}]
+    }
+
+    # draw the channel buses
+    set bus_y {}
+    foreach net $buses index {0 1 2 3 4} {
+        dict set bus_y $net [expr {$bus_top - $index * $bus_pitch}]
+    }
+    set span_left [expr {min([dict get $units 0 0], [dict get $units 1 0]) - $offset - 0.15}]
+    set span_right [expr {max([dict get $units 0 [dict get $last 0]], [dict get $units 1 [dict get $last 1]]) + $offset + 0.15}]
+    foreach net $buses {
+        set yb [dict get $bus_y $net]
+        twice [expr {$net in $upper ? "metal3" : "metal2"}] $span_left [expr {$yb - 0.15}] $span_right [expr {$yb + 0.15}]
+    }
+
+    # run stubs to the buses, diode drains to the bar
+    foreach row {0 1} key [list $down $up] row_y [list $outer_y $inner_y] slots [list $slots_outer $slots_inner] {
+        set toward [expr {$row == 1 ? "low" : "high"}]
+        set away [expr {$row == 1 ? "high" : "low"}]
+        set strip_end [strip_y $key $row_y $toward]
+        set strip_back [strip_y $key $row_y $away]
+        set g [dict get $bar_y $row]
+        for {set slot 0} {$slot < [llength $slots]} {incr slot} {
+            set unit [lindex $slots $slot]
+            set unit_x [dict get $units $row $slot]
+            set drain_x [expr {$unit_x - $offset}]
+            set source_x [expr {$unit_x + $offset}]
+            foreach terminal_x [list $drain_x $source_x] net [list [lindex $drains $unit-1] [lindex $sources $unit-1]] {
+                if {$net eq "bar"} {
+                    twice metal1 [expr {$terminal_x - 0.13}] $strip_back [expr {$terminal_x + 0.13}] $g
+                    continue
+                }
+                set yb [dict get $bus_y $net]
+                set stub_end [expr {$row == 1 ? $yb - 0.15 : $yb + 0.15}]
+                twice metal1 [expr {$terminal_x - 0.13}] $strip_end [expr {$terminal_x + 0.13}] $stub_end
+                twice_via $terminal_x $yb [expr {$net in $upper ? 3 : 2}]
+            }
+        }
+    }
+
+    # tie dummy gates, drains and sources to the ring
+    foreach row {0 1} key [list $down $up] row_y [list $outer_y $inner_y] {
+        set toward [expr {$row == 1 ? "low" : "high"}]
+        set away [expr {$row == 1 ? "high" : "low"}]
+        set strip_end [strip_y $key $row_y $toward]
+        set strip_back [strip_y $key $row_y $away]
+        set g [gate_y $key $row_y]
+        set side [gate_side $key]
+        set strap_far [expr {$strip_end + ($row == 1 ? 0.26 : -0.26)}]
+        foreach slot [list -1 [expr {[dict get $last $row] + 1}]] outward {-1 1} {
+            set unit_x [dict get $units $row $slot]
+            set outer_x [expr {$unit_x + $outward * $offset}]
+            twice metal1 [expr {$outward * $ring_x}] [expr {$g - 0.08 * $side}] [expr {$unit_x - $outward * $half}] [expr {$g + 0.16 * $side}]
+            twice metal1 [expr {$outer_x - 0.13}] $strip_back [expr {$outer_x + 0.13}] $g
+            twice metal1 [expr {$unit_x - $offset - 0.13}] $strip_end [expr {$unit_x + $offset + 0.13}] $strap_far
+        }
+    }
+
+    # draw the tap ring
+    ring $tap [expr {$x - $ring_x}] [expr {$y - $ring_y}] [expr {$x + $ring_x}] [expr {$y + $ring_y}] 0.5
+
+    return [dict create bus_y $bus_y bar_y $bar_y units $units last $last span [list $span_left $span_right]]
+}
+
+# pack groups leftwards from a right edge
+proc pack {right keys} {
+    global geometry
+    set centres {}
+    set x $right
+    foreach key [lreverse $keys] {
+        set l [dict get $geometry($key) l]
+        set nf [dict get $geometry($key) nf]
+        set half [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+        set x [expr {$x - $half}]
+        lappend centres $x
+        set x [expr {$x - $half - 0.9}]
+    }
+    return [lreverse $centres]
+}
+
+# draw a sense block
+# A block holds a main row of mirror groups, a track channel and a cascode row. dir is 1
+# where the main row lies above the channel (PMOS) and -1 where it lies below (NMOS).
+proc sense_block {spec} {
+    global track_pins geometry
+    dict with spec {}
+    set toward [expr {$dir > 0 ? "low" : "high"}]
+    set away [expr {$dir > 0 ? "high" : "low"}]
+
+    # place the main row and its supply strips
+    set centres [pack $right [lmap group $groups {lindex $group 0}]]
+    set bars {}
+    set tap_near [expr {$tap_y - $dir * 0.25}]
+    foreach group $groups centre $centres {
+        lassign $group key nets gate lift
+        set y [expr {$main_y + $lift}]
+        place $key $centre $y
+        set nf [dict get $geometry($key) nf]
+        set g [gate_y $key $y]
+        set left [expr {[finger_x $key $centre 0] - [gate_half $key]}]
+        set last [expr {[finger_x $key $centre [expr {$nf - 1}]] + [gate_half $key]}]
+        dict lappend bars $gate $left $last
+        dict set bar_y $gate $g
+        foreach net $nets k [lrange {0 1 2 3 4 5 6 7 8} 0 $nf] {
+            set cx [contact_x $key $centre $k]
+            if {$net eq $supply} {
+                vwire metal1 $cx [strip_y $key $y $away] $tap_near 0.26
+            } else {
+                set via_y [expr {[strip_y $key $y $toward] + 0.15 * $dir}]
+                via 1 $cx $via_y
+                lappend track_pins($net) [list drop $cx $via_y]
+            }
+        }
+    }
+
+    # draw one gate bar per mirror
+    foreach {gate spans} $bars {
+        set x1 [tcl::mathfunc::min {*}$spans]
+        set x2 [tcl::mathfunc::max {*}$spans]
+        if {[dict exists $bar_extend $gate]} {
+            lassign [dict get $bar_extend $gate] e1 e2
+            set x1 [expr {min($x1, $e1)}]
+            set x2 [expr {max($x2, $e2)}]
+        }
+        set g [dict get $bar_y $gate]
+        rect metal1 $x1 [expr {$g - 0.16 * $dir}] $x2 [expr {$g + 0.08 * $dir}]
+    }
+
+    # draw the supply tap
+    set row_left [expr {[lindex $centres 0] - 6.0}]
+    tap $tap $row_left [expr {$tap_y - 0.25}] [expr {$right + 0.3}] [expr {$tap_y + 0.25}]
+
+    # place cascodes, sources to tracks, drains to bars
+    set casc_toward [expr {$dir > 0 ? "high" : "low"}]
+    set casc_away [expr {$dir > 0 ? "low" : "high"}]
+    set last_column [expr {[llength $columns] - 1}]
+    foreach column $columns index [lsearch -all $columns *] {
+        lassign $column source drain
+        set cx [expr {$casc_right - ($last_column - $index) * $column_pitch}]
+        place $cascode $cx $casc_y
+        set start [strip_y $cascode $casc_y $casc_toward]
+        lappend track_pins($source) [list rise [contact_x $cascode $cx 1] $start]
+        foreach k {0 2} {
+            set dx [contact_x $cascode $cx $k]
+            if {[dict exists $bar_y $drain]} {
+                set g [dict get $bar_y $drain]
+                if {[dict exists $gate_track $drain] && [lsearch [dict get $gate_track $drain] $k] >= 0} {
+                    lappend track_pins(gate_$drain) [list rise $dx $start]
+                }
+                if {[dict exists $gate_reach $drain] && [lsearch [dict get $gate_reach $drain] $k] < 0} {
+                    continue
+                }
+                vwire metal1 $dx $start $g 0.26
+            }
+        }
+        dict set column_x $drain $cx
+    }
+    set first [expr {$casc_right - $last_column * $column_pitch}]
+    gate_bar $cascode $casc_y [expr {[finger_x $cascode $first 0] - [gate_half $cascode]}] \
+        [expr {[finger_x $cascode $casc_right 1] + [gate_half $cascode]}]
+    return [dict create column_x $column_x bar_y $bar_y centres $centres]
+}
+
+# join each net's pins on its metal3 track
+proc draw_tracks {assignment track_y_of dir} {
+    global track_pins
+    foreach {net track} $assignment {
+        if {![info exists track_pins($net)]} {
+            fail "track net $net has no pins"
+        }
+        set ty [lindex $track_y_of [expr {$track - 1}]]
+        set xs {}
+        set rises {}
+        foreach pin $track_pins($net) {
+            lassign $pin kind px py
+            lappend xs $px
+            if {$kind eq "rise"} {
+                vwire metal1 $px $py [expr {$ty + 0.15 * $dir}] 0.26
+                stack 1 3 $px $ty
+                lappend rises $px
+            }
+        }
+
+        # join drops to nearby stacks of their own net
+        foreach pin $track_pins($net) {
+            lassign $pin kind px py
+            if {$kind eq "rise"} {
+                continue
+            }
+            set near ""
+            foreach rx $rises {
+                if {abs($rx - $px) < 0.6} {
+                    set near $rx
+                }
+            }
+            if {$kind eq "drop"} {
+                vwire metal2 $px $py $ty
+            }
+            if {$near ne ""} {
+                rect metal2 [expr {min($px, $near) - 0.15}] [expr {$ty - 0.25}] [expr {max($px, $near) + 0.15}] [expr {$ty + 0.25}]
+            } else {
+                via 2 $px $ty
+            }
+        }
+        hwire metal3 $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        unset track_pins($net)
+    }
+}
+
+# start from an empty work cell
+# load would read an exccii_draw.mag left on disk and draw over it, so any such file goes first.
+file mkdir build/layout
+cd build/layout
+file delete -force exccii_draw.mag
+box values 0 0 0 0
+load exccii_draw
+snap internal
+
+# generate the follower devices
+puts "generating devices"
+device fn_up sg13_hv_nmos {w 2.5 l 2 nf 1 topc 1 botc 0}
+device fn_down sg13_hv_nmos {w 2.5 l 2 nf 1 topc 0 botc 1}
+device fp_up sg13_hv_pmos {w 1.5 l 0.5 nf 1 topc 1 botc 0}
+device fp_down sg13_hv_pmos {w 1.5 l 0.5 nf 1 topc 0 botc 1}
+
+# check the unit counts
+foreach unit {1 2 3} total $follower_units {
+    set count 0
+    foreach slot [concat $slots_inner $slots_outer] {
+        if {$slot == $unit} {
+            incr count
+        }
+    }
+    if {$count != $total} {
+        fail "follower $unit has $count half units in each half, expected $total"
+    }
+}
+
+# size the arrays from the slot counts
+set fn_ring_x [ring_half fn_up $nmos_pitch 0.41]
+set fp_ring_x [ring_half fp_up $pmos_pitch 0.61]
+set fn_x [expr {$sp_trunk + 1.5 + $fn_ring_x}]
+set fp_x $fn_x
+
+# draw the NMOS followers M1 to M3
+# The sensing buses run on metal3, a layer above the other buses and the stubs that cross
+# them, which takes about a fifth off each sensing line's wiring capacitance.
+puts "drawing the NMOS followers"
+set fn [follower_array [dict create x $fn_x y $fn_y up fn_up down fn_down pitch $nmos_pitch \
+    inner_y -1.75 outer_y $fn_outer_y bus_top $fn_bus_top bus_pitch $bus_pitch \
+    buses {X1 sp1 Y sp2 X2} upper {sp1 sp2} drains {bar sp1 sp2} sources {Y X1 X2} \
+    tap p ring_x $fn_ring_x ring_y $fn_ring_y]]
+
+# draw the PMOS followers M4 to M6 in the Y well
+puts "drawing the PMOS followers"
+set fp [follower_array [dict create x $fp_x y $fp_y up fp_up down fp_down pitch $pmos_pitch \
+    inner_y -1.2 outer_y $fp_outer_y bus_top $fp_bus_top bus_pitch $bus_pitch \
+    buses {X1 sn1 Y sn2 X2} upper {sn1 sn2} drains {bar sn1 sn2} sources {Y X1 X2} \
+    tap n ring_x $fp_ring_x ring_y $fp_ring_y]]
+set fp_well_x [expr {$fp_ring_x + 0.5 + 0.62}]
+rect nwell [expr {$fp_x - $fp_well_x}] [expr {$fp_y - $fp_well_y}] [expr {$fp_x + $fp_well_x}] [expr {$fp_y + $fp_well_y}]
+
+# generate the sense devices
+device pm_group8 sg13_hv_pmos {w 4 l 1 nf 8 topc 0 botc 1}
+device pm_group4 sg13_hv_pmos {w 4 l 1 nf 4 topc 0 botc 1}
+device pm_copy2 sg13_hv_pmos {w 3.6 l 1 nf 2 topc 0 botc 1}
+device pm_cascode sg13_hv_pmos {w 4 l 1 nf 2 topc 0 botc 1}
+device nm_group8 sg13_hv_nmos {w 2 l 1 nf 8 topc 1 botc 0}
+device nm_group4 sg13_hv_nmos {w 2 l 1 nf 4 topc 1 botc 0}
+device nm_copy2 sg13_hv_nmos {w 1.8 l 1 nf 2 topc 1 botc 0}
+device nm_cascode sg13_hv_nmos {w 2 l 1 nf 2 topc 1 botc 0}
+
+# set the sense row positions
+set sense_right 0.0
+set column_pitch 3.4
+set cascode_right [expr {$sense_right - 1.53 - 0.8}]
+set p_main_y 3.8
+set p_cascode_y -3.5
+set n_main_y [expr {$fp_y - 2.8}]
+set n_cascode_y [expr {$n_main_y + 5.5}]
+set p_tracks [lmap k {0 1 2 3} {expr {$p_main_y - 2.785 - 0.7 * $k}}]
+set n_tracks [lmap k {0 1 2 3} {expr {$n_main_y + 1.785 + 0.7 * $k}}]
+
+puts "drawing the PMOS sense lines"
+set sense_p [sense_block [dict create dir 1 right $sense_right main_y $p_main_y supply VDD tap n \
+    tap_y [expr {$p_main_y + 2.095 + 0.75}] \
+    groups {
+        {pm_group4 {q2_s VDD z2n_p VDD q2_s} q2 0.0}
+        {pm_group4 {q1_s VDD z1n_p VDD q1_s} q1 0.0}
+        {pm_copy2 {VDD z2p_p VDD} sp2 -0.2}
+        {pm_group4 {sp2_s VDD r2_p VDD sp2_s} sp2 0.0}
+        {pm_group8 {sp1_s VDD r1_p VDD z1p_p VDD z1l_p VDD sp1_s} sp1 0.0}
+    } \
+    bar_extend [dict create q2 {-38.1 -38.1} sp1 [list $sp_trunk $sp_trunk]] \
+    cascode pm_cascode casc_y $p_cascode_y casc_right $cascode_right column_pitch $column_pitch \
+    columns {{q2_s q2} {z2n_p Z2N} {r2_p r2} {q1_s q1} {r1_p r1} {z1n_p Z1N} {z2p_p Z2P} {sp2_s sp2} {z1p_p Z1P} {z1l_p Z1L} {sp1_s sp1}} \
+    gate_track {sp2 {0 2}} gate_reach {sp2 {0}}]]
+
+puts "drawing the NMOS sense lines"
+set sense_n [sense_block [dict create dir -1 right [expr {$sense_right + 2.1}] main_y $n_main_y supply VSS tap p \
+    tap_y [expr {$n_main_y - 0.095 - 1.0 - 0.75}] \
+    groups {
+        {nm_group4 {r2_s VSS z2n_n VSS r2_s} r2 0.0}
+        {nm_group4 {r1_s VSS z1n_n VSS r1_s} r1 0.0}
+        {nm_copy2 {VSS z2p_n VSS} sn2 0.1}
+        {nm_group4 {sn2_s VSS q2_n VSS sn2_s} sn2 0.0}
+        {nm_group8 {sn1_s VSS q1_n VSS z1p_n VSS z1l_n VSS sn1_s} sn1 0.0}
+    } \
+    bar_extend [dict create sn1 [list $sp_trunk $sp_trunk]] \
+    cascode nm_cascode casc_y $n_cascode_y casc_right $cascode_right column_pitch $column_pitch \
+    columns {{q2_n q2} {z2n_n Z2N} {r2_s r2} {q1_n q1} {r1_s r1} {z1n_n Z1N} {z2p_n Z2P} {sn2_s sn2} {z1p_n Z1P} {z1l_n Z1L} {sn1_s sn1}} \
+    gate_track {sn2 {0 2}} gate_reach {sn2 {0}}]]
+
+# join the second sensing lines' trunks to their tracks
+lappend track_pins(gate_sp2) [list trunk $sp2_trunk 0]
+lappend track_pins(gate_sn2) [list trunk $sp2_trunk 0]
+
+# assign tracks
+# The tracks are chosen so that no drop crosses another net's via stack.
+draw_tracks {q2_s 1 z1n_p 1 sp2_s 1 sp1_s 1 z2n_p 2 r2_p 2 gate_sp2 2
+    q1_s 3 z2p_p 3 z1p_p 3 r1_p 4 z1l_p 4} $p_tracks 1
+draw_tracks {q2_n 1 sn1_s 1 r2_s 2 r1_s 2 sn2_s 2 z1p_n 2 z2n_n 3 q1_n 3 z1l_n 3
+    z1n_n 4 z2p_n 4 gate_sn2 4} $n_tracks -1
+foreach net [array names track_pins] {
+    fail "net $net has pins but no track"
+}
+
+# draw the sense PMOS well
+rect nwell -39.17 [expr {$p_cascode_y + 0.095 - 2.0 - 0.62}] 0.92 [expr {$p_main_y + 2.095 + 1.0 + 0.62}]
+
+# join cascode drains, run Z outputs to the left edge
+# Each cascode's two drains are joined beside its own row and one strap runs down the column
+# centre, which keeps neighbouring outputs and cross lines 3 um apart instead of 0.34 um.
+puts "drawing the output channel"
+set z_track {Z1L -7.0 Z1P -9.0 Z2P -11.0 Z1N -13.0 Z2N -15.0}
+set left_edge -39.5
+set p_drain_via [expr {[strip_y pm_cascode $p_cascode_y low] + 0.15}]
+set n_drain_via [expr {[strip_y nm_cascode $n_cascode_y high] - 0.15}]
+set p_join [expr {[gate_y pm_cascode $p_cascode_y] - 0.16 - 0.45}]
+set n_join [expr {[gate_y nm_cascode $n_cascode_y] + 0.16 + 0.45}]
+foreach {net cx} [dict get $sense_p column_x] {
+    if {$net in {sp1 sp2}} {
+        continue
+    }
+    foreach dx {-1.38 1.38} {
+        via 1 [expr {$cx + $dx}] $p_drain_via
+        via 1 [expr {$cx + $dx}] $n_drain_via
+        vwire metal2 [expr {$cx + $dx}] $p_drain_via $p_join
+        vwire metal2 [expr {$cx + $dx}] $n_drain_via $n_join
+    }
+    foreach y [list $p_join $n_join] {
+        hwire metal2 $y [expr {$cx - 1.53}] [expr {$cx + 1.53}]
+    }
+    vwire metal2 $cx $p_join $n_join
+    if {[dict exists $z_track $net]} {
+        set zy [dict get $z_track $net]
+        via 2 $cx $zy
+        hwire metal3 $zy $left_edge [expr {$cx + 0.15}]
+        dict set port_at $net [list metal3 $left_edge [expr {$zy - 0.15}] [expr {$left_edge + 0.6}] [expr {$zy + 0.15}]]
+    }
+}
+
+# run the cascode gate lines out between the arrays
+set vbp_bar [gate_y pm_cascode $p_cascode_y]
+set vbn_bar [gate_y nm_cascode $n_cascode_y]
+rect metal1 -1.3 [expr {$vbp_bar - 0.16}] 0.55 [expr {$vbp_bar + 0.08}]
+vwire metal1 0.4 [expr {$vbp_bar + 0.08}] [expr {$vbp_y - 0.15}]
+rect metal1 -1.3 [expr {$vbn_bar - 0.08}] 1.15 [expr {$vbn_bar + 0.16}]
+vwire metal1 1.0 [expr {$vbn_bar - 0.08}] [expr {$vbn_y + 0.15}]
+
+# draw the sensing line trunks
+puts "drawing the sensing line trunks"
+foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] first {sp1 sn1} second {sp2 sn2} \
+        bar [list [dict get $sense_p bar_y sp1] [dict get $sense_n bar_y sn1]] {
+    set bus_y [dict get $block bus_y]
+    lassign [dict get $block span] span_left span_right
+    set ends [list [expr {$bx + $span_left}] [expr {$bx - $span_right}]]
+    set y1 [expr {$by + [dict get $bus_y $first]}]
+    set y2 [expr {$by + [dict get $bus_y $second]}]
+    foreach yb [list $y1 [expr {2 * $by - $y1}]] end $ends {
+        hwire metal3 $yb $sp_trunk $end
+    }
+    vwire metal3 $sp_trunk $y1 [expr {2 * $by - $y1}]
+    stack 1 3 $sp_trunk [expr {$bar + 0.04 * ($first eq "sp1" ? -1 : 1)}]
+    foreach yb [list $y2 [expr {2 * $by - $y2}]] end $ends {
+        hwire metal3 $yb $sp2_trunk $end
+        via 2 $sp2_trunk $yb
+    }
+    vwire metal2 $sp2_trunk [expr {$y2 - 0.15}] [expr {2 * $by - $y2 + 0.15}]
+}
+
+# draw the x, y and gate trunks
+puts "drawing the terminal trunks"
+set trunk_left [expr {$fn_x + max($fn_ring_x, $fp_ring_x) + 1.5}]
+set trunk_x [list X1 $trunk_left Y [expr {$trunk_left + 0.8}] X2 [expr {$trunk_left + 1.6}]]
+set gate_trunk [expr {$trunk_left + 2.4}]
+foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] {
+    set bus_y [dict get $block bus_y]
+    lassign [dict get $block span] span_left span_right
+    foreach {net tx} $trunk_x {
+        set yb [dict get $bus_y $net]
+        foreach y [list [expr {$by + $yb}] [expr {$by - $yb}]] end [list [expr {$bx + $span_right}] [expr {$bx - $span_left}]] {
+            hwire metal2 $y $end $tx
+            via 2 $tx $y
+            dict lappend trunk_span $net $y
+        }
+    }
+}
+foreach {net tx} $trunk_x {
+    set ys [dict get $trunk_span $net]
+    vwire metal3 $tx [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    dict set port_at $net [list metal3 [expr {$tx - 0.15}] -1.0 [expr {$tx + 0.15}] 1.0]
+}
+
+# tie the PMOS follower well to Y
+foreach y [list [expr {$fp_y + [dict get $fp bus_y Y]}] [expr {$fp_y - [dict get $fp bus_y Y]}]] {
+    via 1 [expr {$fp_x + $fp_ring_x + 0.25}] $y
+}
+
+# run the follower gate bars out to the gate trunk
+foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] up {fn_up fp_up} down {fn_down fp_down} {
+    set units [dict get $block units]
+    set half [gate_half $up]
+    set outer_end [expr {[dict get $units 0 [dict get $block last 0]] + $half - 0.15}]
+    set inner_end [expr {[dict get $units 1 [dict get $block last 1]] + $half - 0.15}]
+    set outer_bar [expr {[dict get $block bar_y 0] - 0.04}]
+    set inner_bar [expr {[dict get $block bar_y 1] + 0.04}]
+    set ends [list $outer_end $outer_bar $inner_end $inner_bar [expr {-[dict get $units 0 0] + $half - 0.15}] [expr {-$outer_bar}]]
+    set ys {}
+    foreach {ex ey} $ends {
+        via 1 [expr {$bx + $ex}] [expr {$by + $ey}]
+        hwire metal2 [expr {$by + $ey}] [expr {$bx + $ex}] $gate_trunk
+        via 2 $gate_trunk [expr {$by + $ey}]
+        lappend ys [expr {$by + $ey}]
+    }
+    dict set gate_span $up $ys
+}
+
+# place the bias and input branch beside the gate trunk
+puts "drawing the bias rows"
+device pb_iset sg13_hv_pmos {w 8 l 2 nf 4 topc 0 botc 1}
+device pb_vbn sg13_hv_pmos {w 2 l 2 nf 1 topc 0 botc 1}
+device pb_cascode sg13_hv_pmos {w 4 l 1 nf 1 topc 0 botc 1}
+device pb_iset_cascode sg13_hv_pmos {w 4 l 1 nf 2 topc 0 botc 1}
+device pb_diode sg13_hv_pmos {w 1 l 1 nf 1 topc 0 botc 1}
+device pb_long sg13_hv_pmos {w 1 l 10 nf 1 topc 1 botc 0}
+device nb_long sg13_hv_nmos {w 0.5 l 10 nf 1 topc 0 botc 1}
+device nb_diode sg13_hv_nmos {w 0.5 l 1 nf 1 topc 1 botc 0}
+device nb_cascode sg13_hv_nmos {w 2 l 1 nf 1 topc 1 botc 0}
+device nb_input sg13_hv_nmos {w 4 l 2 nf 2 topc 1 botc 0}
+set bias_x [expr {$gate_trunk + 0.6}]
+
+proc bx {dx} {
+    global bias_x
+    return [um [expr {$bias_x + $dx}]]
+}
+
+# place MPI, MPS and MPB1 in one diffusion, MPBN beside it
+set iset_y 4.305
+set vbn_source_y [expr {$iset_y - 3.0}]
+place pb_iset [bx 10.5] $iset_y
+place pb_vbn [bx 17.65] $vbn_source_y
+set iset_g [gate_y pb_iset $iset_y]
+rect metal1 [expr {[finger_x pb_iset [bx 10.5] 0] - [gate_half pb_iset]}] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]
+tap n [bx 2.0] 8.9 [bx 19.5] 9.4
+foreach k {1 3} {
+    vwire metal1 [contact_x pb_iset [bx 10.5] $k] [strip_y pb_iset $iset_y high] 8.9 0.26
+}
+vwire metal1 [contact_x pb_vbn [bx 17.65] 0] [strip_y pb_vbn $vbn_source_y high] 8.9 0.26
+set iset_via [expr {[strip_y pb_iset $iset_y low] + 0.15}]
+
+# place MPIC, MPSC, MBPC and MPB1C, with MBPM below
+set casc_y -2.7
+set diode_y [expr {$casc_y - 1.5}]
+set long_y -5.95
+place pb_cascode [bx 5.05] $casc_y
+place pb_iset_cascode [bx 10.5] $casc_y
+place pb_diode [bx 13.57] $diode_y
+place pb_cascode [bx 15.95] $casc_y
+place pb_long [bx 7.69] $long_y
+set vbp_g [gate_y pb_cascode $casc_y]
+rect metal1 [bx 0.25] [expr {$vbp_g - 0.16}] [bx 16.43] [expr {$vbp_g + 0.08}]
+
+# MBPM keeps its gate contact clear of the row above and joins the bar by short links
+set long_g [gate_y pb_long $long_y]
+foreach dx {4.0 8.0 12.0} {
+    rect metal1 [bx $dx] [expr {$long_g - 0.08}] [bx [expr {$dx + 0.3}]] [expr {$vbp_g - 0.16}]
+}
+
+# join ISET row drains to their cascodes, MPSC drains to ISET
+set casc_top [expr {[strip_y pb_cascode $casc_y high] - 0.15}]
+foreach dx {5.74 10.5 15.26} {
+    via 1 [bx $dx] $iset_via
+    via 1 [bx $dx] $casc_top
+    vwire metal2 [bx $dx] $iset_via $casc_top
+}
+foreach dx {9.12 11.88} {
+    vwire metal1 [bx $dx] [strip_y pb_cascode $casc_y high] $iset_g 0.26
+}
+
+# join MBPC to vbp, tbp to MBPM, MBPM to the tap
+set diode_mid [expr {([strip_y pb_diode $diode_y low] + [strip_y pb_diode $diode_y high]) / 2.0}]
+set long_mid [expr {$long_y - 0.095}]
+foreach {dx y1 y2} [list 14.26 $diode_mid [expr {$vbp_g - 0.04}] 12.88 $diode_mid $long_mid 2.5 $long_mid 9.15] {
+    via 1 [bx $dx] $y1
+    via 1 [bx $dx] $y2
+    vwire metal2 [bx $dx] $y1 $y2
+}
+
+# run n1 from MPIC to the gate trunk
+stack 1 3 [bx 4.36] $casc_y
+hwire metal3 $casc_y $gate_trunk [bx 4.36]
+
+# draw the bias PMOS well
+rect nwell [bx 1.38] [expr {$long_mid - 0.5 - 0.62}] [bx 20.12] 10.02
+
+# place MNBPM and MBNM, with MNBPC, MBNC, MNIC and MNB1C below
+tap p [bx 1.5] -8.2 [bx 25.85] -7.8
+set long_n_y -8.995
+set short_n_g -9.9
+set diode_n_y [expr {$short_n_g - 0.375}]
+set casc_n_y [expr {$short_n_g - 1.125}]
+place nb_long [bx 8.0] $long_n_y
+place nb_long [bx 19.58] $long_n_y
+place nb_diode [bx 12.5] $diode_n_y
+place nb_diode [bx 24.08] $diode_n_y
+place nb_cascode [bx 3.93] $casc_n_y
+place nb_cascode [bx 10.07] $casc_n_y
+
+# draw the vbn bars
+# Each vbn row gets its own bar, so that the two rows of gate contacts keep their spacing.
+set long_n_g [gate_y nb_long $long_n_y]
+set vbn_g [expr {$long_n_g - 0.04}]
+rect metal1 [bx 0.85] [expr {$long_n_g - 0.16}] [expr {[bx 19.58] + [gate_half nb_long]}] [expr {$long_n_g + 0.08}]
+rect metal1 [expr {[bx 3.93] - [gate_half nb_cascode]}] [expr {$short_n_g - 0.08}] [expr {[bx 24.08] + [gate_half nb_diode]}] [expr {$short_n_g + 0.16}]
+foreach dx {6.0 16.0 21.0} {
+    rect metal1 [bx $dx] [expr {$short_n_g + 0.16}] [bx [expr {$dx + 0.3}]] [expr {$long_n_g - 0.16}]
+}
+
+# tie long sources to the tap, join tbp2, tbn and the MBNC drain
+set long_n_mid [expr {$long_n_y + 0.095}]
+set diode_n_mid [expr {$diode_n_y - 0.095}]
+foreach dx {2.81 14.39} {
+    vwire metal1 [bx $dx] [strip_y nb_long $long_n_y high] -7.8 0.26
+}
+foreach {dx y1 y2} [list 13.19 $long_n_mid $diode_n_mid 24.77 $long_n_mid $diode_n_mid 23.39 $diode_n_mid [expr {$short_n_g + 0.04}]] {
+    via 1 [bx $dx] $y1
+    via 1 [bx $dx] $y2
+    vwire metal2 [bx $dx] $y1 $y2
+}
+
+# run vbp from MNBPC and n4 from MNIC
+stack 1 3 [bx 11.81] $diode_n_mid
+hwire metal3 $diode_n_mid [bx 0.4] [bx 11.81]
+via 2 [bx 0.4] $diode_n_mid
+set n4_y [expr {[strip_y nb_cascode $casc_n_y low] + 0.2}]
+stack 1 3 [bx 3.24] $n4_y
+hwire metal3 $n4_y $gate_trunk [bx 3.24]
+
+# bring vbn and nbias down to the NMOS rows
+set vbn_drain [expr {[strip_y pb_vbn $vbn_source_y low] + 0.15}]
+via 1 [bx 18.84] $vbn_drain
+vwire metal2 [bx 18.84] $vbn_drain $vbn_g
+via 1 [bx 18.84] $vbn_g
+set nbias_y -11.2
+set nbias_drain [expr {[strip_y pb_cascode $casc_y low] + 0.15}]
+via 1 [bx 16.64] $nbias_drain
+vwire metal2 [bx 16.64] $nbias_drain $nbias_y
+hwire metal2 $nbias_y [bx 10.76] [bx 16.64]
+via 1 [bx 10.76] $nbias_y
+via 1 [bx 16.64] $nbias_y
+
+# place MNI and MNB1 on a shared VSS contact
+set input_y -14.775
+place nb_input [bx 7.0] $input_y
+set nbias_g [gate_y nb_input $input_y]
+rect metal1 [expr {[finger_x nb_input [bx 7.0] 0] - [gate_half nb_input]}] [expr {$nbias_g - 0.08}] [bx 10.9] [expr {$nbias_g + 0.16}]
+vwire metal1 [bx 10.76] [strip_y nb_cascode $casc_n_y low] $nbias_g 0.26
+set casc_low [expr {[strip_y nb_cascode $casc_n_y low] + 0.15}]
+set input_high [expr {[strip_y nb_input $input_y high] - 0.15}]
+foreach dx {4.62 9.38} {
+    via 1 [bx $dx] $casc_low
+    via 1 [bx $dx] $input_high
+    vwire metal2 [bx $dx] $casc_low $input_high
+}
+tap p [bx 2.0] -17.87 [bx 25.85] -17.37
+vwire metal1 [bx 7.0] [strip_y nb_input $input_y low] -17.37 0.26
+
+# join vbp and vbn to the sense blocks
+vwire metal2 [bx 0.4] $vbp_y [expr {$vbp_g - 0.04}]
+via 1 [bx 0.4] $vbp_y
+via 1 [bx 0.4] [expr {$vbp_g - 0.04}]
+vwire metal2 [bx 1.0] $vbn_y $vbn_g
+via 1 [bx 1.0] $vbn_y
+via 1 [bx 1.0] $vbn_g
+hwire metal1 $vbp_y 0.25 [bx 0.55]
+hwire metal1 $vbn_y 0.85 [bx 1.15]
+
+# draw the follower gate trunks
+vwire metal3 $gate_trunk [expr {[tcl::mathfunc::min {*}[dict get $gate_span fn_up]] - 0.15}] \
+    [expr {[tcl::mathfunc::max {*}[dict get $gate_span fn_up]] + 0.15}]
+vwire metal3 $gate_trunk [expr {[tcl::mathfunc::min {*}[dict get $gate_span fp_up]] - 0.15}] [expr {$n4_y + 0.15}]
+
+# draw the supply rails
+puts "drawing the supply rails"
+set vdd_rail [expr {$fn_y + $fn_ring_y + 1.3}]
+set vss_rail [expr {$fp_y - $fp_well_y - 1.2}]
+hwire metal1 $vdd_rail -39.0 [bx 19.45] 0.6
+vwire metal1 -38.3 6.4 $vdd_rail 0.5
+vwire metal1 [bx 19.2] 9.15 $vdd_rail 0.5
+hwire metal1 $vss_rail -39.0 [bx 25.85] 0.6
+vwire metal1 -36.2 [expr {$n_main_y - 1.845}] $vss_rail 0.5
+vwire metal1 [bx 25.6] $vss_rail -7.8 0.5
+hwire metal1 -8.0 [expr {$fn_x + $fn_ring_x + 0.4}] [bx 1.6] 0.4
+dict set port_at VDD [list metal1 -39.0 [expr {$vdd_rail - 0.3}] -37.0 [expr {$vdd_rail + 0.3}]]
+dict set port_at VSS [list metal1 -39.0 [expr {$vss_rail - 0.3}] -37.0 [expr {$vss_rail + 0.3}]]
+dict set port_at ISET [list metal1 [bx 26.0] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]]
+
+# flatten into the block
+flatten exccii
+load exccii
+cellname delete exccii_draw
+foreach key [array names cell_of] {
+    cellname delete $cell_of($key)
+}
+
+# label the ports
+set number 1
+foreach net {VDD VSS Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET} {
+    lassign [dict get $port_at $net] layer x1 y1 x2 y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make $number
+    incr number
+}
+
+# write the block
+select top cell
+puts "exccii bbox (um): [box values]"
+save exccii
+gds write exccii.gds
+puts "wrote build/layout/exccii.mag and build/layout/exccii.gds"
+quit -noprompt
