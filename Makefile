@@ -9,7 +9,7 @@ LEAVES := exccii tdac cfilt vmid iout
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS := cfilt exccii
+LAYOUTS := cfilt exccii tdac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all setup netlists layout junctions demo drift crossings test test-trim signoff schematics clean

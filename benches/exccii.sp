@@ -6,8 +6,10 @@ vsup VDD 0 dc {vdd}
 * y on the mid-rail, as vmid sets it
 vy Y 0 dc {0.45*vdd}
 
-* ISET as the tdac sinks it, PTAT
-bset ISET 0 i = {(36 + code)/16*1u}*(temper + 273.15)/300.15
+* ISET as the tdac sinks it, PTAT through a resistor's linear temperature coefficient
+iptat 0 ptat dc 1m
+rptat ptat 0 1k tc1={1/300.15}
+gset ISET 0 ptat 0 {(36 + code)/16*1u}
 cset ISET 0 60f
 
 * AC drive into one x terminal at a time

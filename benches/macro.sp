@@ -3,9 +3,13 @@
 * supply, with an optional power-up ramp
 vsup VDD 0 dc {vdd} ac {vac} pwl(0 {vstart} {tramp} {vdd})
 
-* PTAT reference, 1.00 uA at 27 C, from a quiet rail
+* PTAT reference, 1.00 uA at 27 C, from a quiet rail: a 1 V PTAT level across a resistor whose
+* linear coefficient makes it proportional to absolute temperature drives a linear VCCS, because a
+* behavioural source here stalled ngspice's operating point and transients at node IREF
+iptat 0 ptat dc 1m
+rptat ptat 0 1k tc1={1/300.15}
+gref quiet IREF ptat 0 {iref27}
 vquiet quiet 0 dc 3.3
-bref quiet IREF i = {iref27}*(temper+273.15)/300.15
 rref IREF 0 50meg
 cref IREF 0 1p
 

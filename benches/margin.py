@@ -8,7 +8,8 @@ from pathlib import Path
 # cells whose every MOS must stay saturated
 HIERARCHY = ("xdut.xcore.", "xdut.xlpo.", "xdut.xbpo.")
 
-# drains of the cascode bias generators, whose lower devices run in triode by design
+# drains of the cascode bias generators, whose lower devices run in triode by design; dummies,
+# with drain and source on one net, carry no current and are left out as well
 TRIODE_DRAINS = {"tbn", "tbp", "tbp2"}
 
 
@@ -77,7 +78,8 @@ def worst(cases, nets):
     for case in cases:
         devices = {path: values for path, values in case["devices"].items()
                    if path.startswith(HIERARCHY)
-                   and not (path in nets and nets[path][0].lower() in TRIODE_DRAINS)}
+                   and not (path in nets and (nets[path][0].lower() in TRIODE_DRAINS
+                                              or nets[path][0].lower() == nets[path][2].lower()))}
         if not devices:
             raise MarginError(f"no device of the core or output stages in case {case['case']}")
         for path, values in devices.items():

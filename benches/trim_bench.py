@@ -33,7 +33,7 @@ def deck(title, code, source, control, environment="env.sp"):
 .include {ROOT / 'benches' / environment}
 .param code={code} vac=0 vstart={{vdd}} tramp=1n iref27=1u
 {source}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 pivrel=1e-2
 .control
 set noaskquit
 {control}

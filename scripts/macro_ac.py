@@ -17,7 +17,9 @@ CELLS = ("exccii", "tdac", "cfilt", "vmid", "iout")
 def write_spiceinit(folder, extra=()):
     """One thread, the kit's OSDI models and the project on the source path"""
     osdi = PDK / "libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", *extra, f"setcs sourcepath = ( $sourcepath {ROOT} )"]
+    # the fallback transient operating point must outlast the vmid filter, as in signoff/inspilo.toml
+    init = ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 200n 300u 0", *extra,
+            f"setcs sourcepath = ( $sourcepath {ROOT} )"]
     init += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
 
