@@ -43,6 +43,7 @@ build/layout/%.gds: layout/%.tcl
 # Python packages the scripts and tests import
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 
 # regenerate the schematics that scripts type out
 schematics:
@@ -72,7 +73,7 @@ signoff: netlists layout
 junctions: netlists
 	$(PYTHON) scripts/check_junctions.py
 
-test: setup netlists junctions test-trim signoff
+test: setup netlists layout junctions test-trim signoff
 
 clean:
 	rm -rf build

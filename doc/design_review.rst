@@ -107,8 +107,9 @@ Second review
      - f0 and supply rejection pass on schematics although the specification wants them
        extracted.
      - serious
-     - Not built yet. The layouts of exccii, tdac and cfilt will replace their schematics in
-       the trim and psr runs.
+     - exccii, tdac and cfilt are drawn and pass their own sign-off, and cfilt runs extracted in
+       the macro. With exccii and tdac extracted together ngspice finds no operating point at
+       some codes and corners, so the macro still runs their schematics.
      - pending (extracted-trim-psr)
    * - S3
      - The trim holds only for the bench's own capacitance at LPO and IIN.

@@ -23,8 +23,9 @@ def load_lag_deg(ohm, farad, freq=TONE_HZ):
 
 
 # Lag of the x1-to-LPO path at 1 MHz, measured into the tester's own load (lp_lag_deg of the
-# trim bench at tt). The trim aims this far below -90 unless told otherwise.
-LPO_LAG_WITH_TESTER_LOAD_DEG = 6.24
+# trim bench at tt with the extracted exccii and cfilt). The trim aims this far below -90 unless
+# told otherwise.
+LPO_LAG_WITH_TESTER_LOAD_DEG = 6.70
 LAG_RANGE_DEG = (0.0, 20.0)
 
 # exit status of the command line

@@ -14,7 +14,8 @@ same crossing (ff, -40 C, 3.6 V, code 16, -1 uA) reached VMID = 1.79 V at 100 us
 300 us on the first-cut schematic. The start-up bench now shows the ramp with +1 and -1 uA at every
 corner and at that crossing, as rows, and the macro benches start their operating point from
 node sets at 0.45 VDD on VMID, node A and IIN (benches/macro.sp), which removed the fallback at
-ss_cold.
+ss_cold. The fallback itself now runs for 300 us (`optran` in `signoff/inspilo.toml` and in
+`scripts/macro_ac.py`), so where it is still needed it either settles or fails loudly.
 
 Figures from `signoff sim` of a scratch power-up deck (first cut) and of the margin and start-up
 benches (repaired core), all on the schematic.
