@@ -31,7 +31,7 @@ layout.write(sys.argv[2])
 """
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def python():
     candidates = [sys.executable, os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python"]
     for candidate in candidates:
@@ -43,7 +43,7 @@ def python():
     pytest.fail("no Python with the klayout module: tried python3, $PYTHON_EXE and /opt/eda/bin/python")
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def layers():
     # read the layer numbers from the kit, not from the scripts
     if not LYP.is_file():
