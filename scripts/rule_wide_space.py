@@ -2,11 +2,11 @@
 """Space beside wide metal"""
 
 import argparse
-import os
-import re
 import sys
 
 import klayout.db as db
+
+from gds_rules import MeasureError, check_netlist, load_top
 
 # layers of the kit's sg13g2.lyp, drawing and filler
 METALS = {
@@ -37,42 +37,6 @@ BANDS = [
 # none that close reports the smallest required space as a lower bound.
 SEARCH_FACTOR = 2.0
 LISTED = 10
-
-
-class MeasureError(Exception):
-    pass
-
-
-def load_top(path, top_name):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no such file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if top_name:
-        cell = layout.cell(top_name)
-        if cell is None:
-            raise MeasureError(f"{path} has no cell {top_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = " ".join(top.name for top in tops) or "none"
-            raise MeasureError(f"{path} has {len(tops)} top cells ({names}), name one with --top")
-        cell = tops[0]
-    if cell.bbox().empty():
-        raise MeasureError(f"top cell {cell.name} of {path} is empty")
-    return layout, cell
-
-
-def check_netlist(path, cell_name):
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"cannot read netlist {path}: {error}")
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell_name)}\s", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"netlist {path} defines no subcircuit {cell_name}, so the GDS is another cell's")
 
 
 def read_metal(layout, cell, layers):
