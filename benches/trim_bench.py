@@ -42,14 +42,27 @@ set noaskquit
 """
 
 
-def simulate(name, text):
+# Some fresh decks find no operating point (doc/failures/extracted-macro-operating-point.md). Rerun
+# such a deck once with ngspice's fallback transient operating point at 5 ns steps, which settles
+# them at the cost of a few minutes.
+SLOW_FALLBACK = "optran 1 1 1 5n 150u 0"
+
+
+def run_deck(name, text):
     path = RUN / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, capture_output=True, text=True)
     (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
     failed = done.returncode != 0 or "simulation interrupted" in done.stdout.lower()
-    if failed or "error" in done.stderr.lower():
-        raise trim.TrimError(f"ngspice failed on {path.name} (see {name}.log)")
+    return not (failed or "error" in done.stderr.lower())
+
+
+def simulate(name, text):
+    if run_deck(name, text):
+        return
+    print(f"  {name}: no operating point, rerun with a 5 ns fallback", flush=True)
+    if not run_deck(f"{name}_slow", text.replace("set noaskquit\n", f"set noaskquit\n{SLOW_FALLBACK}\n", 1)):
+        raise trim.TrimError(f"ngspice failed on {name}.sp and {name}_slow.sp (see their logs)")
 
 
 # record one code under the tester's tone

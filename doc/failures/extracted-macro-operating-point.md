@@ -29,3 +29,8 @@ extracted core stays on the pending list. What did converge on the extracted exc
 (tdac schematic), from `signoff sim` of trim and psr: f0 after trim 995.6 to 1005.8 kHz and Q
 1.008 to 1.016 at tt, 994.2 to 1004.4 kHz and Q 1.022 to 1.030 at ff_hot, psr 36.2 nA at tt and
 32.2 nA at ff_hot, and with tdac extracted as well psr 34.0 nA at tt and 30.4 nA at ff_hot.
+
+The schematic macro is not free of it either: in the 20-sample mismatch run of the trim bench at
+tt, 4 of the 20 samples stopped on a fresh deck with no operating point (an AC sweep at codes 12
+and 15 and a record at code 0). The trim bench now reruns such a deck once with the fallback
+transient operating point at 5 ns steps, and says so in its log.
