@@ -93,7 +93,7 @@ f0 is read at the peak of the BPO response, and Q is f0 divided by the -3 dB ban
 ## Results
 
 The figures below come from `signoff sim signoff/inspilo.toml` runs of every bench at tt,
-ss_cold and ff_hot, on the view that the macro configuration gives each block: cfilt as its
+ss_cold and ff_hot (the 20-sample row from the clean-clone `make test`), on the view that the macro configuration gives each block: cfilt as its
 extracted layout (capacitance only), exccii, tdac, vmid and iout as schematics with the kit's
 junction areas, and the top level's estimated wire loads. exccii and tdac are drawn and pass their
 own sign-off, but the macro runs their schematics, because ngspice finds no operating point at
@@ -107,7 +107,7 @@ production trim, with the part judged at -1, 0 and +1 uA of input DC.
 | range_low, f0 at code 2 (kHz) | at most 1000 | 809.5 | 695.1 | 928.6 | met |
 | range_high, f0 at code 29 (kHz) | at least 1000 | 1234.8 | 1053.5 | 1418.4 | met |
 | q_trimmed | 0.9 to 1.1 | 0.998, 0.999, 1.007 | 0.989, 0.990, 1.000 | 1.011, 1.011, 1.019 | met |
-| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | run in CI | | | |
+| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.947 to 1.048 | | | met |
 | thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.28, 0.07 | 0.30, 0.08 | 0.30, 0.08 | met |
 | psr, input-referred (nA peak) | at most 50 | 25.8 | 27.2 | 22.8 | met |
 | noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.18 | 7.47 | 8.52 | met |
@@ -172,7 +172,7 @@ on the pending list.
 | `make crossings` | runs every block bench at the crossings and writes `doc/crossings.md` |
 | `make test` | installs the Python packages, netlists the leaves, draws the layouts, checks the junction areas that ngspice sees, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-`make test` takes about 35 minutes on 8 cores, most of it the 20-sample trim run. While you design, run one bench at one corner
+`make test` took 18 minutes on 8 cores in a clean clone, most of it the 20-sample trim run. While you design, run one bench at one corner
 with `signoff sim signoff/inspilo.toml BENCH --corner tt`. The benches are in `benches/`, each
 a plain ngspice deck that prints `name = number`. The trim bench (`benches/trim_bench.py`) runs
 the production trim on the transistor-level macro through the sign-off's netlist. After you edit
