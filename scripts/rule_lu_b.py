@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """LU.b substrate tie distance"""
 
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from gds_rules import MeasureError, check_netlist, load_top
+from gds_rules import MeasureError, open_cell
 
 # layers of the kit's sg13g2.lyp
 ACTIV = (1, 0)
@@ -81,17 +80,8 @@ def measure(layout, cell):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="LU.b: N+ active outside n-well within 20 um of a substrate tie")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell, when the file holds several")
-    parser.add_argument("--netlist", help="netlist of the same cell, which must define the top cell")
-    args = parser.parse_args()
-
+    layout, cell = open_cell("rule_lu_b", "LU.b: N+ active outside n-well within 20 um of a substrate tie")
     try:
-        layout, cell = load_top(args.gds, args.top)
-        print(f"rule_lu_b: {args.gds}, top cell {cell.name}")
-        if args.netlist:
-            check_netlist(args.netlist, cell.name)
         worst, violating = measure(layout, cell)
     except MeasureError as error:
         print(f"rule_lu_b: {error}", file=sys.stderr)

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Space beside wide metal"""
 
-import argparse
 import sys
 
 import klayout.db as db
 
-from gds_rules import MeasureError, check_netlist, load_top
+from gds_rules import MeasureError, open_cell
 
 # layers of the kit's sg13g2.lyp, drawing and filler
 METALS = {
@@ -110,17 +109,8 @@ def measure(layout, cell):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="space beside wide metal lines (Mx.e, Mx.f, TM2.bR)")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell, when the file holds several")
-    parser.add_argument("--netlist", help="netlist of the same cell, which must define the top cell")
-    args = parser.parse_args()
-
+    layout, cell = open_cell("rule_wide_space", "space beside wide metal lines (Mx.e, Mx.f, TM2.bR)")
     try:
-        layout, cell = load_top(args.gds, args.top)
-        print(f"rule_wide_space: {args.gds}, top cell {cell.name}")
-        if args.netlist:
-            check_netlist(args.netlist, cell.name)
         worst, violations = measure(layout, cell)
     except MeasureError as error:
         print(f"rule_wide_space: {error}", file=sys.stderr)
