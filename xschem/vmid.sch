@@ -8,9 +8,10 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=VMID}
 T {Divider of 20 equal rhigh segments of 66 kOhm (1.32 MOhm, 2.5 uA at 3.3 V).
-VMID = VDD x (segments below VMID) / 20, now 10 / 20.
+VMID = VDD x (segments below VMID) / 20, now 9 / 20, because the NMOS diode M1 above Y
+carries body effect and needs the wider share of the supply.
 To move the ratio, move segments between the upper chain (RU) and the lower chain (RL)
-and relabel the chain ends. Thevenin resistance is n (20 - n) x 66 kOhm / 20, 330 kOhm at n = 10.
+and relabel the chain ends. Thevenin resistance is n (20 - n) x 66 kOhm / 20, 327 kOhm at n = 9.
 Body to VSS, because sub! would be a floating net local to this subcircuit.} -400 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RU1 w=1e-6 l=44.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l1 lab=VDD}

@@ -45,12 +45,12 @@ rhigh_params = "w=0.5e-6 l=77.1e-6"
 
 # signal path
 mos("pmos", "MP1", 0, 0, "XP1", "DP", "VDD", "VDD", 1.3, 1.0, 1,
-    "mirror input, 0.4 V overdrive at 5 uA for noise, L 0.8 um keeps DP fast")
+    "mirror input, 0.4 V overdrive at 5 uA for noise, L 1 um lifts its VSG above what the cascode needs at ff_hot")
 mos("pmos", "MP2", 800, 0, "XP2", "DP", "VDD", "VDD", 1.3, 1.0, 1, "mirror output, as MP1")
 mos("pmos", "MP3", 0, 200, "DP", "PC", "XP1", "VDD", 8, 0.5, 4,
-    "cascode, wide for a small Vsg change over 0.5 to 10 uA")
+    "cascode, 8 um for a low vdsat and a small Vsg change over 0.5 to 10 uA")
 mos("pmos", "MP4", 800, 200, "OUT", "PC", "XP2", "VDD", 8, 0.5, 4,
-    "cascode, as MP3, 2 fingers halve the OUT drain C")
+    "cascode, as MP3, 4 fingers keep the OUT drain C small")
 mos("nmos", "MN1", 0, 400, "DP", "NG", "IN", "VSS", 4, 0.5, 1,
     "common gate, near weak inversion at 5 uA, small W for little C on IN and DP")
 
@@ -63,7 +63,7 @@ two("cap_cmim", "CNG", 2400, -200, "NG", "VSS", "model=cap_cmim w=36.5e-6 l=36.5
 
 # cascode bias
 mos("pmos", "MP5", 1600, 200, "PC", "PC", "S5", "VDD", 0.4, 0.5, 1,
-    "replica of MP3 at a tenth of its width and current, source below VDD like MP3")
+    "narrow replica of MP3, source below VDD like MP3, so PC tracks its Vsg")
 two("cap_cmim", "CPC", 1600, -200, "PC", "VDD", "model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X",
     "1 pF, PC follows VDD at high frequency")
 
