@@ -38,24 +38,31 @@ viset iset_rx ISET 0
 vib1 IB1 0 dc 1.5
 vib2 IB2 0 dc 1.5
 
-xdut VDD 0 IREF D0 D1 D2 D3 D4 ISET IB1 IB2 tdac
+* the reference pin read through an ammeter, since rref takes a little of the source
+vpin IREF iref_pin 0
+xdut VDD 0 iref_pin D0 D1 D2 D3 D4 ISET IB1 IB2 tdac
 
 .control
 set noaskquit
 
-* sweep the code, one operating point each
+* sweep the code, one operating point each, printing ISET at every code in order
 * name the vectors unlike any node, because the op plot holds iset, ib1 and ib2 as voltages
 let sink = vector(32)
 let pedestal = vector(2)
+let refpin = vector(2)
 let code_now = 0
 while code_now < 32
   alterparam code = $&code_now
   reset
   op
   let sink[code_now] = i(viset)
+  let iset_ua = i(viset)*1e6
+  echo "iset_ua = $&iset_ua"
   if code_now = 16
     let pedestal[0] = -i(vib1)
     let pedestal[1] = -i(vib2)
+    let refpin[0] = i(vpin)
+    let refpin[1] = v(IREF)
   end
   let code_now = code_now + 1
 end
@@ -66,6 +73,8 @@ let iset_code16_ua = sink[16]*1e6
 let iset_code31_ua = sink[31]*1e6
 let ib1_ua = pedestal[0]*1e6
 let ib2_ua = pedestal[1]*1e6
+let iref_ua = refpin[0]*1e6
+let vref_v = refpin[1]
 
 * find the worst step against the end-point LSB
 let lsb = (sink[31] - sink[0])/31
@@ -90,5 +99,7 @@ echo "dnl_lsb = $&worst"
 echo "monotonic = $&rising"
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
+echo "iref_ua = $&iref_ua"
+echo "vref_v = $&vref_v"
 .endc
 .end
