@@ -1,0 +1,94 @@
+"""Block benches, model fits and AC sweeps for the Verilog-A model"""
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from inspilo import measure, model_fit, nodesets
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_NAME = "inspilo_fit"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def ngspice(folder, name, text):
+    """Run one deck in the folder and return its output; any failure raises"""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "simulation interrupted" in done.stdout.lower() \
+            or "error" in done.stderr.lower():
+        raise RunError(f"ngspice failed on {folder / name}.sp (see its log)")
+    return log
+
+
+def block(folder, header, netlist, name):
+    """A block bench with the given header and netlist in place of its own models"""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    return ngspice(folder, f"block_{name}", text)
+
+
+def fit(folder, header, netlist, temp_c):
+    """Run the exccii, tdac and cfilt benches and fit the model at this corner
+
+    Returns the .model card, the macro as the model (subcircuit text), the wire loads left out,
+    the DAC fit's worst residual and the parameters."""
+    iref_ua = (temp_c + 273.15) / 300.15   # the block benches' PTAT reference, 1 uA at 27 C
+    exccii = model_fit.read_exccii(block(folder, header, netlist, "exccii"))
+    tdac = model_fit.read_tdac(block(folder, header, netlist, "tdac"))
+    cfilt = model_fit.read_cfilt(block(folder, header, netlist, "cfilt"))
+    params, dac_residual = model_fit.fit(exccii, tdac, cfilt, iref_ua)
+    card = model_fit.model_line(MODEL_NAME, params)
+    top, left_out = model_fit.model_top((ROOT / "spice/inspilo.spice").read_text(), MODEL_NAME)
+    return card, top, left_out, dac_residual, params
+
+
+def macro_deck(name, header, cells, top, code, source, control, environment="env.sp", seed=None):
+    return f"""Inspilo {name} at code {code}
+.include {header}
+{cells}
+{top}
+.include {ROOT / 'benches' / environment}
+{f'.include {seed}' if seed else ''}
+.param code={code} vac=0 vstart={{vdd}} tramp=1n iref27=1u
+{source}
+.control
+set noaskquit
+{control}
+.endc
+.end
+"""
+
+
+def seed(folder, header, cells, top, code=16, dc=0.5e-6):
+    """Node sets for the macro from one operating point, for later decks in the folder"""
+    text = macro_deck("seed", header, cells, top, code, f"iin cath IIN dc {dc}",
+                      "op\nset filetype=ascii\nwrite seed.raw")
+    ngspice(folder, "seed", text)
+    path = Path(folder) / "nodesets.spice"
+    path.write_text(nodesets.lines(nodesets.read_voltages(Path(folder) / "seed.raw")))
+    return path
+
+
+def sweep(folder, name, header, cells, top, code, dc=0.0, environment="env.sp", points=400, seed=None):
+    """BPO and LPO over the input current, as (freq, bpo, lpo) complex arrays"""
+    if environment == "tester.sp":
+        source = f"vsense src IIN 0\niin 0 src dc {dc} ac 1"
+    else:
+        source = f"iin cath IIN dc {dc} ac 1"
+    control = f"ac dec {points} 200k 5meg\nwrdata {name}.dat i(vbpo) i(vlpo)"
+    ngspice(folder, name, macro_deck(name, header, cells, top, code, source, control, environment, seed))
+    data = np.loadtxt(Path(folder) / f"{name}.dat")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+
+
+def f0_q(response):
+    freq, bpo, lpo = response
+    f0, q, _ = measure.bandpass_f0_q(freq, bpo, lpo)
+    return f0, q
