@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from inspilo import measure, trim  # noqa: E402
+from inspilo import measure, nodesets, trim  # noqa: E402
 from macro_ac import write_spiceinit  # noqa: E402
 
 ROOT = Path.cwd()
@@ -25,12 +25,17 @@ SETTLE = 5e-6
 RECORD = 4e-6
 
 
+NODESETS = RUN / "nodesets.spice"
+
+
 def deck(title, code, source, control, environment="env.sp"):
+    seed = f".include {NODESETS}" if NODESETS.exists() else ""
     return f"""{title}
 .include {HEADER}
 .include {NETLIST}
 .include {ROOT / 'spice/inspilo.spice'}
 .include {ROOT / 'benches' / environment}
+{seed}
 .param code={code} vac=0 vstart={{vdd}} tramp=1n iref27=1u
 {source}
 .option method=gear reltol=1e-4 pivrel=1e-2
@@ -63,6 +68,16 @@ def simulate(name, text):
     print(f"  {name}: no operating point, rerun with a 5 ns fallback", flush=True)
     if not run_deck(f"{name}_slow", text.replace("set noaskquit\n", f"set noaskquit\n{SLOW_FALLBACK}\n", 1)):
         raise trim.TrimError(f"ngspice failed on {name}.sp and {name}_slow.sp (see their logs)")
+
+
+# Seed later decks from an operating point at the trim's DC. A seed holds across the input DC
+# but not across codes, so the judging sweeps get one at the trimmed code.
+def seed_operating_point(code):
+    name = f"seed_{code:02d}"
+    source = f"iin cath IIN dc {TRIM_DC}"
+    control = f"op\nset filetype=ascii\nwrite {name}.raw"
+    simulate(name, deck(f"trim seed at code {code}", code, source, control))
+    NODESETS.write_text(nodesets.lines(nodesets.read_voltages(RUN / f"{name}.raw")))
 
 
 # record one code under the tester's tone
@@ -111,11 +126,13 @@ def main():
     write_spiceinit(RUN)
     print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     try:
+        seed_operating_point(16)
         result = trim.search(record, log=lambda text: print("  " + text))
         print(f"code = {result.code}")
         print(f"residual_pct = {result.residual_pct:.3f}")
 
         # lag from x1 to the LPO pin into the tester's own load, at the photodiode's f0
+        seed_operating_point(result.code)
         f0, _, _ = response(result.code, TRIM_DC)
         freq, _, lpo = sweep(result.code, TRIM_DC, "tester.sp")
         lag = -(math.degrees(np.angle(np.interp(f0, freq, lpo))) + 90.0)
@@ -127,7 +144,7 @@ def main():
             print(f"  at {dc * 1e6:+.1f} uA DC")
             print(f"f0_khz = {f0 / 1e3:.2f}")
             print(f"q = {q:.4f}")
-    except trim.TrimError as error:
+    except (trim.TrimError, nodesets.NodesetError) as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         return 1
     return 0
