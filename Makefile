@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := cfilt exccii tdac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout junctions demo drift crossings test test-trim signoff schematics clean
+.PHONY: all setup netlists layout model extracted model-records datasheet schematic-png junctions demo drift crossings test test-trim signoff schematics clean
 
 all: netlists
 
@@ -40,6 +40,32 @@ build/layout/%.gds: layout/%.tcl
 	@$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
 
+# the Verilog-A model, compiled for ngspice by OpenVAF
+model: build/inspilo.osdi
+
+build/inspilo.osdi: model/inspilo.va
+	@mkdir -p build
+	@echo "compiling $<"
+	@openvaf $< -o $@ > build/inspilo.osdi.log 2>&1 || { cat build/inspilo.osdi.log >&2; exit 1; }
+
+# drawn blocks extracted by the sign-off, capacitance only, for runs outside it
+extracted: netlists layout
+	@mkdir -p build/extracted
+	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml --to build/extracted || exit 1; done
+
+# records too long for CI, on the model: the trim over every code, and f0 against temperature
+model-records: setup extracted model
+	$(PYTHON) scripts/model_records.py
+
+# datasheet plots: the extracted core, and the model records made before
+datasheet: setup extracted
+	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON) scripts/model_plots.py
+
+# picture of the exccii schematic, printed by xschem on a virtual display (Debian xvfb, xauth)
+schematic-png:
+	scripts/schematic_png.sh exccii
+
 # Python packages the scripts and tests import
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
@@ -53,8 +79,8 @@ schematics:
 demo: setup netlists
 	$(PYTHON) scripts/demo.py
 
-# f0 of the 27 C code at -40, 27 and 85 C
-drift: setup netlists
+# f0 of the 27 C code at -40, 27 and 85 C, on the extracted core
+drift: setup extracted
 	$(PYTHON) scripts/drift.py
 
 # block benches at the crossings, outside CI, into doc/crossings.md
@@ -64,7 +90,7 @@ crossings: setup netlists layout
 test-trim:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -73,7 +99,7 @@ signoff: netlists layout
 junctions: netlists
 	$(PYTHON) scripts/check_junctions.py
 
-test: setup netlists layout junctions test-trim signoff
+test: setup netlists layout model junctions test-trim signoff
 
 clean:
 	rm -rf build

@@ -75,9 +75,9 @@ First review
    * - R9
      - Supply paths at 10 MHz and the slow VMID corner.
      - minor
-     - VMID settles before the func bench reads at 150 us. The extracted psr run waits for the
-       layout.
-     - psr at all, func at ss_cold; extracted psr is on the pending list
+     - VMID settles before the func bench reads at 150 us. psr runs on the extracted exccii,
+       tdac and cfilt.
+     - psr at all, func at ss_cold
    * - R10
      - The trim could clamp to code 31 when nothing brackets -90 degrees.
      - minor
@@ -107,10 +107,11 @@ Second review
      - f0 and supply rejection pass on schematics although the specification wants them
        extracted.
      - serious
-     - exccii, tdac and cfilt are drawn and pass their own sign-off, and cfilt runs extracted in
-       the macro. With exccii and tdac extracted together ngspice finds no operating point at
-       some codes and corners, so the macro still runs their schematics.
-     - pending (extracted-trim-psr)
+     - exccii, tdac and cfilt are drawn, pass their own sign-off and run extracted in the macro.
+       The command benches seed their operating points from a converged one, because ngspice
+       finds none from zero at some input DC on the extracted core
+       (``doc/failures/extracted-macro-operating-point.md``).
+     - trim and psr at all, on the extracted core
    * - S3
      - The trim holds only for the bench's own capacitance at LPO and IIN.
      - serious
@@ -304,14 +305,15 @@ that work began.
      - A 10 % z1- copy slip moves Q by only 4 %, and no row catches it.
      - serious
      - The second circuit fault is D3 and D4 swapped at the top level, caught by model_f0.
-     - pending with the model (fault-code-pins)
+     - fault ``code_pins_swapped`` (model_f0 reads 14.7 % at tt)
    * - L3
      - The model's parameters would leave out the capacitor corner, the mirror poles and the
        wire loads.
      - serious
      - The exccii block bench reads every copy as a complex gain at 1 MHz at the ISET of codes
-       0, 16 and 31, and the cfilt bench gives C1 and C2 at each corner.
-     - pending with the model
+       0, 16 and 31, and the cfilt bench gives C1 and C2 at each corner. The model bench fits
+       them at the corner it runs, adds the top level's wire loads and compares f0 at code 16.
+     - model at all (model_f0)
    * - L4
      - The DC shift of Rx1 was missing from the trim budget.
      - serious
