@@ -100,119 +100,153 @@ C {lab_pin.sym} 1480 450 0 0 {name=lMNB1_g lab=nbias}
 C {lab_pin.sym} 1520 480 0 1 {name=lMNB1_s lab=VSS}
 C {lab_pin.sym} 1520 450 0 1 {name=lMNB1_b lab=VSS}
 
-T {input branch} 0 780 0 0 0.4 0.4 {}
-T {ISET/2 into N1} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPI l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=lMPI_s lab=VDD}
-C {lab_pin.sym} -20 900 0 0 {name=lMPI_g lab=ISET}
-C {lab_pin.sym} 20 930 0 1 {name=lMPI_d lab=in_p}
-C {lab_pin.sym} 20 900 0 1 {name=lMPI_b lab=VDD}
-T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPIC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 870 0 1 {name=lMPIC_s lab=in_p}
-C {lab_pin.sym} 280 900 0 0 {name=lMPIC_g lab=vbp}
-C {lab_pin.sym} 320 930 0 1 {name=lMPIC_d lab=n1}
-C {lab_pin.sym} 320 900 0 1 {name=lMPIC_b lab=VDD}
-T {M1: 7 units of 5u/2u, each drawn as two halves, L=2u keeps DIBL off the loop} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M1 l=2u w=35u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 870 0 1 {name=lM1_d lab=n1}
-C {lab_pin.sym} 580 900 0 0 {name=lM1_g lab=n1}
-C {lab_pin.sym} 620 930 0 1 {name=lM1_s lab=Y}
-C {lab_pin.sym} 620 900 0 1 {name=lM1_b lab=VSS}
-T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, k matched to the NMOS side} 940 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=M4 l=0.5u w=21u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 870 0 1 {name=lM4_s lab=Y}
-C {lab_pin.sym} 880 900 0 0 {name=lM4_g lab=n4}
-C {lab_pin.sym} 920 930 0 1 {name=lM4_d lab=n4}
-C {lab_pin.sym} 920 900 0 1 {name=lM4_b lab=Y}
-T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNIC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=lMNIC_d lab=n4}
-C {lab_pin.sym} 1180 900 0 0 {name=lMNIC_g lab=vbn}
-C {lab_pin.sym} 1220 930 0 1 {name=lMNIC_s lab=in_n}
-C {lab_pin.sym} 1220 900 0 1 {name=lMNIC_b lab=VSS}
-T {ISET/2 sink from N4} 1540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=MNI l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 870 0 1 {name=lMNI_d lab=in_n}
-C {lab_pin.sym} 1480 900 0 0 {name=lMNI_g lab=nbias}
-C {lab_pin.sym} 1520 930 0 1 {name=lMNI_s lab=VSS}
-C {lab_pin.sym} 1520 900 0 1 {name=lMNI_b lab=VSS}
-
-T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode and the loop delay} 0 1230 0 0 0.4 0.4 {}
-T {M2: 13 units, 0.93 ISET at IC 0.15} 40 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1350 0 0 {name=M2 l=2u w=65u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1320 0 1 {name=lM2_d lab=sp1}
-C {lab_pin.sym} -20 1350 0 0 {name=lM2_g lab=n1}
-C {lab_pin.sym} 20 1380 0 1 {name=lM2_s lab=X1}
-C {lab_pin.sym} 20 1350 0 1 {name=lM2_b lab=VSS}
-T {M5: 13 units, well on Y} 340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1350 0 0 {name=M5 l=0.5u w=39u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1320 0 1 {name=lM5_s lab=X1}
-C {lab_pin.sym} 280 1350 0 0 {name=lM5_g lab=n4}
-C {lab_pin.sym} 320 1380 0 1 {name=lM5_d lab=sn1}
-C {lab_pin.sym} 320 1350 0 1 {name=lM5_b lab=Y}
-T {M3: 16 units} 640 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1350 0 0 {name=M3 l=2u w=80u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1320 0 1 {name=lM3_d lab=sp2}
-C {lab_pin.sym} 580 1350 0 0 {name=lM3_g lab=n1}
-C {lab_pin.sym} 620 1380 0 1 {name=lM3_s lab=X2}
-C {lab_pin.sym} 620 1350 0 1 {name=lM3_b lab=VSS}
-T {M6: 16 units, well on Y} 940 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1350 0 0 {name=M6 l=0.5u w=48u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1320 0 1 {name=lM6_s lab=X2}
-C {lab_pin.sym} 880 1350 0 0 {name=lM6_g lab=n4}
-C {lab_pin.sym} 920 1380 0 1 {name=lM6_d lab=sn2}
-C {lab_pin.sym} 920 1350 0 1 {name=lM6_b lab=Y}
-
-T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=1u trades speed for a 2 % copy mismatch} 0 1680 0 0 0.4 0.4 {}
-T {x1 pmos line, 2 x 4u/1u at 0.3 V overdrive} 40 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=lMP1_s lab=VDD}
-C {lab_pin.sym} -20 1800 0 0 {name=lMP1_g lab=sp1}
-C {lab_pin.sym} 20 1830 0 1 {name=lMP1_d lab=sp1_s}
-C {lab_pin.sym} 20 1800 0 1 {name=lMP1_b lab=VDD}
-T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 340 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1800 0 0 {name=MP1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 1 {name=lMP1C_s lab=sp1_s}
-C {lab_pin.sym} 280 1800 0 0 {name=lMP1C_g lab=vbp}
-C {lab_pin.sym} 320 1830 0 1 {name=lMP1C_d lab=sp1}
-C {lab_pin.sym} 320 1800 0 1 {name=lMP1C_b lab=VDD}
-T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 640 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MN1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 1 {name=lMN1C_d lab=sn1}
-C {lab_pin.sym} 580 1800 0 0 {name=lMN1C_g lab=vbn}
-C {lab_pin.sym} 620 1830 0 1 {name=lMN1C_s lab=sn1_s}
-C {lab_pin.sym} 620 1800 0 1 {name=lMN1C_b lab=VSS}
-T {x1 nmos line, 2 x 2u/1u at 0.3 V overdrive} 940 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1770 0 1 {name=lMN1_d lab=sn1_s}
-C {lab_pin.sym} 880 1800 0 0 {name=lMN1_g lab=sn1}
-C {lab_pin.sym} 920 1830 0 1 {name=lMN1_s lab=VSS}
-C {lab_pin.sym} 920 1800 0 1 {name=lMN1_b lab=VSS}
-T {x2 pmos line, as x1} 1240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=lMP2_s lab=VDD}
-C {lab_pin.sym} 1180 1800 0 0 {name=lMP2_g lab=sp2}
-C {lab_pin.sym} 1220 1830 0 1 {name=lMP2_d lab=sp2_s}
-C {lab_pin.sym} 1220 1800 0 1 {name=lMP2_b lab=VDD}
-T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1540 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MP2C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1770 0 1 {name=lMP2C_s lab=sp2_s}
-C {lab_pin.sym} 1480 1800 0 0 {name=lMP2C_g lab=vbp}
-C {lab_pin.sym} 1520 1830 0 1 {name=lMP2C_d lab=sp2}
-C {lab_pin.sym} 1520 1800 0 1 {name=lMP2C_b lab=VDD}
-T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1840 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MN2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 1 {name=lMN2C_d lab=sn2}
-C {lab_pin.sym} 1780 1800 0 0 {name=lMN2C_g lab=vbn}
-C {lab_pin.sym} 1820 1830 0 1 {name=lMN2C_s lab=sn2_s}
-C {lab_pin.sym} 1820 1800 0 1 {name=lMN2C_b lab=VSS}
-T {x2 nmos line, as x1} 2140 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MN2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1770 0 1 {name=lMN2_d lab=sn2_s}
-C {lab_pin.sym} 2080 1800 0 0 {name=lMN2_g lab=sn2}
-C {lab_pin.sym} 2120 1830 0 1 {name=lMN2_s lab=VSS}
-C {lab_pin.sym} 2120 1800 0 1 {name=lMN2_b lab=VSS}
+T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode and the loop delay} 0 710 0 0 0.4 0.4 {}
+T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=1u trades speed for a 2 % copy mismatch} 0 760 0 0 0.4 0.4 {}
+T {input branch} 1080 840 0 0 0.4 0.4 {}
+T {ISET/2 into N1} 1240 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 980 0 0 {name=MPI l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1100 0 0 {name=MPIC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1: 7 units of 5u/2u, each drawn as two halves, L=2u keeps DIBL off the loop} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1240 0 0 {name=M1 l=2u w=35u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, k matched to the NMOS side} 1240 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1360 0 0 {name=M4 l=0.5u w=21u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1500 0 0 {name=MNIC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {ISET/2 sink from N4} 1240 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1620 0 0 {name=MNI l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M2: 13 units, 0.93 ISET at IC 0.15} 400 1230 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1240 0 1 {name=M2 l=2u w=65u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M5: 13 units, well on Y} 400 1350 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1360 0 1 {name=M5 l=0.5u w=39u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M3: 16 units} 1880 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1240 0 0 {name=M3 l=2u w=80u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M6: 16 units, well on Y} 1880 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1360 0 0 {name=M6 l=0.5u w=48u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x1 pmos line, 2 x 4u/1u at 0.3 V overdrive} 400 970 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 980 0 1 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 400 1090 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1100 0 1 {name=MP1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 400 1490 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 1 {name=MN1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x1 nmos line, 2 x 2u/1u at 0.3 V overdrive} 400 1610 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1620 0 1 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x2 pmos line, as x1} 1880 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 980 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1880 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1100 0 0 {name=MP2C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1880 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1500 0 0 {name=MN2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x2 nmos line, as x1} 1880 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1620 0 0 {name=MN2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 980 0 0 {name=lMPI_g lab=ISET}
+C {lab_pin.sym} 1160 980 0 1 {name=lMPI_b lab=VDD}
+C {lab_pin.sym} 1120 1100 0 0 {name=lMPIC_g lab=vbp}
+C {lab_pin.sym} 1160 1100 0 1 {name=lMPIC_b lab=VDD}
+C {lab_pin.sym} 1160 1240 0 1 {name=lM1_b lab=VSS}
+C {lab_pin.sym} 1160 1360 0 1 {name=lM4_b lab=Y}
+C {lab_pin.sym} 1120 1500 0 0 {name=lMNIC_g lab=vbn}
+C {lab_pin.sym} 1160 1500 0 1 {name=lMNIC_b lab=VSS}
+C {lab_pin.sym} 1120 1620 0 0 {name=lMNI_g lab=nbias}
+C {lab_pin.sym} 1160 1620 0 1 {name=lMNI_b lab=VSS}
+C {lab_pin.sym} 480 1240 0 0 {name=lM2_b lab=VSS}
+C {lab_pin.sym} 480 1360 0 0 {name=lM5_b lab=Y}
+C {lab_pin.sym} 1800 1240 0 1 {name=lM3_b lab=VSS}
+C {lab_pin.sym} 1800 1360 0 1 {name=lM6_b lab=Y}
+C {lab_pin.sym} 480 980 0 0 {name=lMP1_b lab=VDD}
+C {lab_pin.sym} 520 1100 0 1 {name=lMP1C_g lab=vbp}
+C {lab_pin.sym} 480 1100 0 0 {name=lMP1C_b lab=VDD}
+C {lab_pin.sym} 520 1500 0 1 {name=lMN1C_g lab=vbn}
+C {lab_pin.sym} 480 1500 0 0 {name=lMN1C_b lab=VSS}
+C {lab_pin.sym} 480 1620 0 0 {name=lMN1_b lab=VSS}
+C {lab_pin.sym} 1800 980 0 1 {name=lMP2_b lab=VDD}
+C {lab_pin.sym} 1760 1100 0 0 {name=lMP2C_g lab=vbp}
+C {lab_pin.sym} 1800 1100 0 1 {name=lMP2C_b lab=VDD}
+C {lab_pin.sym} 1760 1500 0 0 {name=lMN2C_g lab=vbn}
+C {lab_pin.sym} 1800 1500 0 1 {name=lMN2C_b lab=VSS}
+C {lab_pin.sym} 1800 1620 0 1 {name=lMN2_b lab=VSS}
+C {lab_pin.sym} 420 900 0 0 {name=lVDD_rail lab=VDD}
+C {lab_pin.sym} 420 1700 0 0 {name=lVSS_rail lab=VSS}
+C {lab_wire.sym} 480 1040 0 0 {name=lsp1_s lab=sp1_s}
+C {lab_wire.sym} 480 1560 0 0 {name=lsn1_s lab=sn1_s}
+C {lab_pin.sym} 420 1300 0 0 {name=lX1 lab=X1}
+C {lab_wire.sym} 1160 1040 0 0 {name=lin_p lab=in_p}
+C {lab_wire.sym} 1160 1560 0 0 {name=lin_n lab=in_n}
+C {lab_pin.sym} 1220 1300 0 1 {name=lY lab=Y}
+C {lab_wire.sym} 1800 1040 0 0 {name=lsp2_s lab=sp2_s}
+C {lab_wire.sym} 1800 1560 0 0 {name=lsn2_s lab=sn2_s}
+C {lab_pin.sym} 1860 1300 0 1 {name=lX2 lab=X2}
+C {lab_wire.sym} 480 1200 0 0 {name=lsp1 lab=sp1}
+C {lab_wire.sym} 480 1450 0 0 {name=lsn1 lab=sn1}
+C {lab_wire.sym} 1800 1200 0 0 {name=lsp2 lab=sp2}
+C {lab_wire.sym} 1800 1450 0 0 {name=lsn2 lab=sn2}
+C {lab_wire.sym} 1340 1180 0 0 {name=ln1 lab=n1}
+C {lab_wire.sym} 1340 1420 0 0 {name=ln4 lab=n4}
+N 420 900 480 900 {}
+N 480 900 1160 900 {}
+N 1160 900 1800 900 {}
+N 420 1700 480 1700 {}
+N 480 1700 1160 1700 {}
+N 1160 1700 1800 1700 {}
+N 480 900 480 950 {}
+N 480 1010 480 1070 {}
+N 480 1130 480 1140 {}
+N 480 1140 480 1210 {}
+N 480 1270 480 1300 {}
+N 480 1300 480 1330 {}
+N 480 1390 480 1460 {}
+N 480 1460 480 1470 {}
+N 480 1530 480 1590 {}
+N 480 1650 480 1700 {}
+N 480 1300 420 1300 {}
+N 1160 900 1160 950 {}
+N 1160 1010 1160 1070 {}
+N 1160 1130 1160 1180 {}
+N 1160 1180 1160 1210 {}
+N 1160 1270 1160 1300 {}
+N 1160 1300 1160 1330 {}
+N 1160 1390 1160 1420 {}
+N 1160 1420 1160 1470 {}
+N 1160 1530 1160 1590 {}
+N 1160 1650 1160 1700 {}
+N 1160 1300 1220 1300 {}
+N 1800 900 1800 950 {}
+N 1800 1010 1800 1070 {}
+N 1800 1130 1800 1140 {}
+N 1800 1140 1800 1210 {}
+N 1800 1270 1800 1300 {}
+N 1800 1300 1800 1330 {}
+N 1800 1390 1800 1460 {}
+N 1800 1460 1800 1470 {}
+N 1800 1530 1800 1590 {}
+N 1800 1650 1800 1700 {}
+N 1800 1300 1860 1300 {}
+N 520 980 580 980 {}
+N 580 980 580 1140 {}
+N 580 1140 480 1140 {}
+N 520 1620 580 1620 {}
+N 580 1620 580 1460 {}
+N 580 1460 480 1460 {}
+N 1760 980 1700 980 {}
+N 1700 980 1700 1140 {}
+N 1700 1140 1800 1140 {}
+N 1760 1620 1700 1620 {}
+N 1700 1620 1700 1460 {}
+N 1700 1460 1800 1460 {}
+N 520 1240 1100 1240 {}
+N 1100 1240 1120 1240 {}
+N 1100 1240 1100 1180 {}
+N 1100 1180 1160 1180 {}
+N 1160 1180 1740 1180 {}
+N 1740 1180 1740 1240 {}
+N 1740 1240 1760 1240 {}
+N 520 1360 1100 1360 {}
+N 1100 1360 1120 1360 {}
+N 1100 1360 1100 1420 {}
+N 1100 1420 1160 1420 {}
+N 1160 1420 1740 1420 {}
+N 1740 1420 1740 1360 {}
+N 1740 1360 1760 1360 {}
 
 T {z1+ into node B, and its copy for LPO: each draws I_x1 from its node} 0 2130 0 0 0.4 0.4 {}
 T {1:1 copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
