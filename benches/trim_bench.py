@@ -23,6 +23,9 @@ TRIM_DC = 0.7e-6
 TONE_PEAK = 0.5e-6
 SETTLE = 5e-6
 RECORD = 4e-6
+# 5 ns steps read the LPO phase within 0.04 degrees of 2 ns steps (tt, code 14, extracted core)
+# in a third of the time
+RECORD_STEP = 5e-9
 
 
 NODESETS = RUN / "nodesets.spice"
@@ -85,7 +88,7 @@ def record(code):
     name = f"code_{code:02d}"
     source = (f"vsense src IIN 0\n"
               f"iin 0 src dc {TRIM_DC} sin({TRIM_DC} {TONE_PEAK} {trim.TONE_HZ} 0 0 0)")
-    control = (f"tran 2n {SETTLE + RECORD}\n"
+    control = (f"tran {RECORD_STEP} {SETTLE + RECORD}\n"
                f"linearize i(vsense) i(vlpo)\n"
                f"wrdata {name}.dat i(vsense) i(vlpo)")
     simulate(name, deck(f"trim record at code {code}", code, source, control, "tester.sp"))
