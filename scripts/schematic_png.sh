@@ -44,6 +44,7 @@ if ! test -s "$image"; then
   exit 1
 fi
 
-# move into doc
-mv "$image" "$target"
+# reduce to a 16-colour palette and move into doc
+python3 -c "import sys; from PIL import Image; Image.open(sys.argv[1]).convert('RGB').quantize(colors=16).save(sys.argv[2], optimize=True)" "$image" "$target"
+rm -f "$image"
 echo "wrote doc/${cell}_schematic.png, $(($(wc -c <"$target") / 1024)) kB"

@@ -71,7 +71,8 @@ past -180 degrees is not mistaken for one near +180.
 
 The tester's source must present 2.0 pF at IIN, as the photodiode does, and LPO is read into
 1 kOhm with 2 pF. Without `--lag-deg` the trim aims 6.70 degrees below -90, which is the lag
-measured into that tester load at tt by the trim bench on the extracted exccii and cfilt. A lag outside 0 to 20 degrees is refused.
+measured into that tester load at tt by the trim bench on the extracted core (6.73 degrees on the
+present layout). A lag outside 0 to 20 degrees is refused.
 To trim a part from recorded files, run
 
 ```
@@ -92,53 +93,74 @@ f0 is read at the peak of the BPO response, and Q is f0 divided by the -3 dB ban
 
 ## Results
 
-The figures below come from `signoff sim signoff/inspilo.toml` runs of every bench at tt,
-ss_cold and ff_hot (the 20-sample row from the clean-clone `make test`), on the view that the macro configuration gives each block: cfilt as its
-extracted layout (capacitance only), exccii, tdac, vmid and iout as schematics with the kit's
-junction areas, and the top level's estimated wire loads. exccii and tdac are drawn and pass their
-own sign-off, but the macro runs their schematics, because ngspice finds no operating point at
-some codes and corners with both extracted (`doc/failures/extracted-macro-operating-point.md`).
-Where a bench reports several values, every one is judged. The trim rows are taken after the
-production trim, with the part judged at -1, 0 and +1 uA of input DC.
+The figures below come from `signoff sim` runs of every bench at tt, ss_cold and ff_hot with
+exccii, tdac and cfilt as their extracted layouts (capacitance only, the layout keys of the three
+blocks in `signoff/inspilo.toml`), vmid and iout as schematics with the kit's junction areas, and
+the top level's estimated wire loads. The committed configuration judges exccii and tdac as
+schematics, because with both extracted 5 of the 20 mismatch trims at tt outran the trim bench's
+time-out in the clean-clone sign-off (`signoff/pending`, extracted-core-mismatch). Where a bench reports several values,
+every one is judged. The trim rows are taken after the production trim, with the part judged at
+-1, 0 and +1 uA of input DC. The datasheet (`doc/datasheet.md`) gives the same figures with its
+plots.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_trimmed (kHz) | 970 to 1030 | 986.5, 988.6, 996.9 | 984.4, 987.7, 997.2 | 982.3, 984.2, 992.5 | met |
-| range_low, f0 at code 2 (kHz) | at most 1000 | 809.5 | 695.1 | 928.6 | met |
-| range_high, f0 at code 29 (kHz) | at least 1000 | 1234.8 | 1053.5 | 1418.4 | met |
-| q_trimmed | 0.9 to 1.1 | 0.998, 0.999, 1.007 | 0.989, 0.990, 1.000 | 1.011, 1.011, 1.019 | met |
-| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.947 to 1.048 | | | met |
-| thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.28, 0.07 | 0.30, 0.08 | 0.30, 0.08 | met |
-| psr, input-referred (nA peak) | at most 50 | 25.8 | 27.2 | 22.8 | met |
-| noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.18 | 7.47 | 8.52 | met |
-| idd (uA) | at most 100 | 68.7 | | | met |
-| pilot_tt (dB) | -1 to +1 | -0.09 | | | met |
-| pilot (dB) | -2 to +1 | -0.09 | -0.25 | -0.54 | met |
-| step_ringing | at most 1 | 0.020 | 0.021 | 0.018 | met |
+| f0_trimmed (kHz) | 970 to 1030 | 995.6, 997.8, 1005.9 | 990.6, 994.0, 1003.4 | 994.2, 996.3, 1004.4 | met |
+| range_low, f0 at code 2 (kHz) | at most 1000 | 804.3 | 690.9 | 921.9 | met |
+| range_high, f0 at code 29 (kHz) | at least 1000 | 1226.3 | 1046.9 | 1407.7 | met |
+| q_trimmed | 0.9 to 1.1 | 1.008, 1.009, 1.017 | 0.998, 1.000, 1.009 | 1.022, 1.022, 1.030 | met |
+| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.979 to 1.059 (15 of 20 finished) | | | open, pending |
+| thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.27, 0.07 | 0.29, 0.08 | 0.28, 0.07 | met |
+| psr, input-referred (nA peak) | at most 50 | 34.0 | 36.0 | 30.4 | met |
+| noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.09 | 7.40 | 8.43 | met |
+| idd (uA) | at most 100 | 68.7 | 57.6 | 78.4 | met |
+| pilot_tt (dB) | -1 to +1 | +0.01 | | | met |
+| pilot (dB) | -2 to +1 | +0.01 | -0.20 | -0.42 | met |
+| step_ringing | at most 1 | 0.021 | 0.022 | 0.019 | met |
+| model_f0 (%) | at most 2 | 0.64 | 0.48 | 0.82 | met |
 | margin, own row (V) | at least 0.05 | 0.077 | 0.069 | 0.059 | met, also at both ends of temperature and supply |
 | startup_vmid, own row | 0.44 to 0.46 | 0.450 | 0.446 | 0.450 | met, also at ff, -40 C, 3.6 V |
-| f0_trimmed_fine, stretch (kHz) | 985 to 1015 | as f0_trimmed | | | missed at ss_cold and ff_hot |
-| dynamic_range, stretch (dB) | at least 45 | 44.75 | 45.54 | 44.40 | missed at tt and ff_hot |
-| model_f0 (%) | at most 2 | | | | not built, pending |
+| f0_trimmed_fine, stretch (kHz) | 985 to 1015 | as f0_trimmed | | | met |
+| dynamic_range, stretch (dB) | at least 45 | 44.85 | 45.63 | 44.49 | missed at tt and ff_hot |
 
-The benches that judge a trimmed part (psr, thd, noise, step, idd) first search for the code
-whose band-pass peak lies nearest 1.00 MHz: 14 at tt, 24 or 25 at ss_cold and 5 or 6 at ff_hot.
-The production trim chose 13, 24 and 5. It aims for the lag measured on the extracted exccii
-(6.70 degrees), while the schematic core lags 6.0 to 6.4 degrees into the tester load, so on
-these runs it trims about 1 % low. On the extracted exccii and cfilt, where the solver converged,
-f0 after trim was 995.6 to 1005.8 kHz at tt and 994.2 to 1004.4 kHz at ff_hot, with Q 1.008 to
-1.030 and a band-pass peak gain of 1.003 to 1.008, so the 13 : 16 branch ratio and the 0.9 BPO
-copy were kept. Mid-code f0 before trim is 1039.4 kHz at tt, 889.0 kHz at ss_cold and 1193.3
-kHz at ff_hot (range bench).
+The production trim chose codes 14, 25 and 6, with residuals of +0.32, +0.14 and -0.09 %, and
+measured 6.73, 6.57 and 7.00 degrees of lag into the tester load. The benches that judge a
+trimmed part (psr, thd, noise, step, idd) first search for the code whose band-pass peak lies
+nearest 1.00 MHz, and found the same codes. Mid-code f0 before trim is 1032.4 kHz at tt,
+883.5 kHz at ss_cold and 1184.4 kHz at ff_hot (range bench).
 
-The drift of the 27 C code over temperature was measured on the first cut only: code 14 gave
-969.0 kHz at -40 C, 1003.4 kHz at 27 C and 1018.9 kHz at 85 C (`make drift`, tt, 3.3 V,
-schematic), -3.4 % and +1.5 %. It has not been run again on this design. `doc/crossings.md`
-holds every block bench at the crossings of process, supply, temperature and passives, made by
-`make crossings`. The frequency response at tt in `doc/response.png` is from the first cut.
+On the extracted core ngspice often finds no operating point from zero when the input DC lies
+between 0 and 0.4 uA. The trim and model benches therefore seed each deck with node sets from a
+converged operating point of the same code (`doc/failures/extracted-macro-operating-point.md`).
+
+A part is trimmed once, at 27 C. On the extracted core (`make drift`, `doc/drift.md`), the code
+trimmed at 27 C gives 973.9, 1002.9 and 1015.1 kHz at -40, 27 and 85 C at tt (code 14),
+962.6, 999.0 and 1015.2 kHz on slow silicon at 3.0 V (code 22) and 973.2, 993.5 and
+1001.3 kHz on fast silicon at 3.6 V (code 6). The worst drift is -3.65 % at slow process and
+-40 C, below the 970 kHz of f0_trimmed, because the followers' k moves with temperature, so Rx
+rises 2.8 % in the cold at the same PTAT ISET, and the DAC's ISET sits 0.6 % below PTAT there. The capacitors contribute less than 0.03 %.
+
+`doc/crossings.md` holds every block bench at the crossings of process, supply, temperature and
+passives, made by `make crossings`. The frequency response at tt in `doc/response.png`, made by
+`make demo`, is from the first cut.
 
 These figures are not a sign-off. Everything that is not built or not met is listed in
 `signoff/pending`, which CI prints.
+
+## Model
+
+`model/inspilo.va` is a Verilog-A model of the macro at its pins, for OpenVAF (`make model`
+compiles it into `build/inspilo.osdi`). Each x terminal is a conductance with a parallel
+capacitance to the mid-rail, each z output a copy of its x current with a gain and one pole,
+ISET follows the DAC's fitted base and bit weights, and C1 and C2 are the cfilt values. Rx,
+the copy gains and their poles depend on ISET through quadratics in ln ISET through codes 0, 16
+and 31. The model bench (`benches/model_bench.py`) runs the exccii, tdac and cfilt block benches
+at its corner on the netlists that the sign-off gives, fits the parameters
+(`inspilo/model_fit.py`), adds the top level's wire loads on node A, IIN, VMID and the pins, and
+sweeps the model and the transistor macro at code 16 with no input DC. The model has no DC
+shift of Rx, so the comparison is made where the x terminals carry no DC. The planted fault
+`tests/faults/code_pins_swapped.patch` crosses D3 and D4 at the top level, which the block
+benches can't see, and model_f0 reads 14.7 % at tt with it.
 
 ## Layout
 
@@ -159,7 +181,7 @@ runs the project's measurements of LU.b and the wide-line spacing rules
 ## Running it
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI,
-xschem, Magic, GNU make, Python 3 with the klayout module and the project's sign-off command
+OpenVAF, xschem, Magic, GNU make, Python 3 with the klayout module and the project's sign-off command
 `signoff`. Only the last line of
 a `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -167,12 +189,17 @@ on the pending list.
 | command | what it does |
 |---|---|
 | `make demo` | installs the Python packages, netlists the leaves and plots the BPO and LPO responses at tt to `doc/response.png` |
-| `make drift` | reports f0 of the 27 C trim code at -40, 27 and 85 C |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/inspilo.osdi` |
+| `make extracted` | extracts the drawn blocks through the sign-off into `build/extracted/` |
+| `make drift` | f0 of the 27 C code at -40, 27 and 85 C at every process corner, on the extracted core, into `doc/drift.md` |
+| `make model-records` | the trim over all 32 codes and f0 of the 27 C code from -40 to 85 C in 5 C steps, on the model, into `doc/model_records.md` |
+| `make datasheet` | the datasheet's plots from the extracted core and the model records |
+| `make schematic-png` | prints `xschem/exccii.sch` to `doc/exccii_schematic.png` (needs Debian's xvfb and xauth) |
 | `make layout` | draws exccii, tdac and cfilt with Magic from `layout/*.tcl` into `build/layout/` |
 | `make crossings` | runs every block bench at the crossings and writes `doc/crossings.md` |
 | `make test` | installs the Python packages, netlists the leaves, draws the layouts, checks the junction areas that ngspice sees, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-`make test` took 18 minutes on 8 cores in a clean clone, most of it the 20-sample trim run. While you design, run one bench at one corner
+`make test` took 43 minutes on 8 cores in a clean clone with exccii and tdac extracted, most of it the 20-sample trim run. While you design, run one bench at one corner
 with `signoff sim signoff/inspilo.toml BENCH --corner tt`. The benches are in `benches/`, each
 a plain ngspice deck that prints `name = number`. The trim bench (`benches/trim_bench.py`) runs
 the production trim on the transistor-level macro through the sign-off's netlist. After you edit

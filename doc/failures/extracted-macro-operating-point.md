@@ -33,6 +33,15 @@ seeds the transistor sweep at 0 uA from an operating point at 0.5 uA of the same
 operating point converges from zero. A deck that still finds none in the trim bench is rerun once
 with the fallback transient operating point at 5 ns steps, and says so in its log.
 
+## What is still open
+
+In the clean-clone sign-off with exccii and tdac extracted, 5 of the 20 mismatch trims at tt did
+not finish within the trim bench's 20 minutes. In those samples the records at codes 0, 15 and
+31 found no operating point from the mid-code seed and each reran at 5 ns steps. The 15 that
+finished gave Q 0.979 to 1.059. The macro configuration therefore judges exccii and tdac as
+schematics until each code's record is seeded from a converged neighbour, and the extracted
+figures come from `signoff sim` runs with the two layout keys added.
+
 ## Attempts that did not fix it
 
 1. ngspice options: rshunt of 1e12, pivrel of 1e-2, 0.1 and 0.5, pivtol, gmin of 1e-10 and

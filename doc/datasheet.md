@@ -1,0 +1,182 @@
+# Inspilo datasheet
+
+Inspilo picks a 1.00 MHz pilot tone out of a laser's monitor-photodiode current and passes it on
+as a current at unity gain. It is a current-mode band-pass filter with Q = 1, built from one
+extra-X current-controlled conveyor (EX-CCCII) and two grounded 28.4 pF cap_cmim capacitors on
+IHP SG13G2 with sg13_hv MOS only. A low-pass output gives the production trim its phase
+reference, and a 5-bit trim code sets f0 to 1.00 MHz on every part.
+
+The photodiode current enters at IIN, which is also the filter's node B. The conveyor's x2
+current is the band-pass response and is copied to BPO, and its x1 current is the low-pass
+response and is copied to LPO. Each output sources its copy on a pedestal (4 uA on BPO, 6 uA on
+LPO at 27 C), so you read the signal as the output current less its pedestal. Both pedestals
+and the conveyor's bias follow IREF, so f0 and the outputs track your PTAT reference.
+
+![EX-CCCII core](exccii_schematic.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V analog supply |
+| IIN | input | photodiode anode; pilot current with at most 1 uA of residual DC |
+| IREF | input | 1.00 uA at 27 C, proportional to absolute temperature, sunk into a diode near 0.8 V |
+| D0 to D4 | input | trim code, static 3.3 V CMOS levels, D4 the MSB |
+| BPO | output | band-pass current on a 4 uA pedestal, into the next stage (10 kOhm in the benches) |
+| LPO | output | low-pass current on a 6 uA pedestal, read by the production trim |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 3.0 to 3.6 V |
+| temperature | -40 to 85 C |
+| input | photodiode of 2 pF and 10 MOhm, 2 uA peak pilot, residual DC within +-1 uA |
+| reference | 1.00 uA PTAT at IREF |
+| loads | BPO and LPO into 10 kOhm, the tester's LPO input 1 kOhm with 2 pF |
+
+## Production trim
+
+Each part is trimmed once, at 27 C, by `inspilo/trim.py`. The tester drives IIN with a 1.00 MHz
+tone of 0.5 uA peak on 0.7 uA of DC through a source of 2.0 pF, as the photodiode presents, and
+records the input and the LPO current into 1 kOhm with 2 pF. For each code it asks for, the trim
+fits the phase of LPO against the input and searches for -90 degrees less the lag from x1 to the
+LPO pin, 6.70 degrees by default. The search reads both end codes first, bisects, then reads the
+code on each side of the final pair and keeps the nearest. A part whose phase does not rise with
+the code, or where no code brackets the target, is refused with exit status 4. A missing or
+garbled record exits with 3, so the part can be retested.
+
+```
+python3 -m inspilo.trim RECORD_DIR [--lag-deg 6.70]
+```
+
+`RECORD_DIR` holds `code_NN.csv` files with the header `time_s,iin_a,lpo_a`.
+
+The trim bench runs this trim on the transistor-level macro. It chose the codes below, where
+the residual is the distance of the final phase from the target as a share of f0. The lag it
+measured into the tester load is the figure the trim removes.
+
+| corner | code | residual (%) | lag into the tester load (degrees) |
+|---|---|---|---|
+| tt | 14 | +0.32 | 6.73 |
+| ss_cold | 25 | +0.14 | 6.57 |
+| ff_hot | 6 | -0.09 | 7.00 |
+
+Over the mismatch run at tt on the extracted core, the 15 of 20 samples that finished within the
+trim bench's time-out gave Q after trim of 0.979 to 1.059.
+
+## Electrical characteristics
+
+Every row of the specification, on the extracted exccii, tdac and cfilt with schematic vmid and
+iout and the top level's estimated wire loads, from `signoff sim` of each bench with the three
+layout keys in `signoff/inspilo.toml`, at tt (3.3 V, 27 C), ss_cold (slow MOS and passives, 3.0 V, -40 C) and ff_hot (fast MOS and
+passives, 3.6 V, 85 C). The trimmed rows are judged after the production trim with -1, 0 and
++1 uA of input DC, in that order. psr, thd, noise, step and idd run at the code whose band-pass
+peak lies nearest 1.00 MHz (14, 25 and 6).
+
+| row | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| f0 after trim (kHz) | 970 to 1030 | 995.6, 997.8, 1005.9 | 990.6, 994.0, 1003.4 | 994.2, 996.3, 1004.4 | extracted |
+| f0 after trim, stretch (kHz) | 985 to 1015 | met | met | met | extracted |
+| Q after trim | 0.9 to 1.1 | 1.008, 1.009, 1.017 | 0.998, 1.000, 1.009 | 1.022, 1.022, 1.030 | extracted |
+| Q after trim, 20 mismatch samples at tt | 0.9 to 1.1 | 0.979 to 1.059, 15 of 20 finished | | | extracted |
+| f0 at code 2 (kHz) | at most 1000 | 804.3 | 690.9 | 921.9 | extracted |
+| f0 at code 29 (kHz) | at least 1000 | 1226.3 | 1046.9 | 1407.7 | extracted |
+| LP THD, 2 uA peak at 100 kHz on +1 and -1 uA (%) | at most 1 | 0.27, 0.07 | 0.29, 0.08 | 0.28, 0.07 | extracted |
+| supply rejection, 10 mV on VDD, input-referred (nA peak) | at most 50 | 34.0 | 36.0 | 30.4 | extracted |
+| input-referred noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.09 | 7.40 | 8.43 | extracted |
+| dynamic range, stretch (dB) | at least 45 | 44.85 | 45.63 | 44.49 | extracted, missed |
+| supply current (uA) | at most 100 | 68.7 | 57.6 | 78.4 | extracted |
+| pilot gain at typical (dB) | -1 to +1 | +0.01 | | | extracted |
+| pilot gain from power-up (dB) | -2 to +1 | +0.01 | -0.20 | -0.42 | extracted |
+| step response, second ringing peak over first | at most 1 | 0.021 | 0.022 | 0.019 | extracted |
+| model against transistors on f0 (%) | at most 2 | 0.64 | 0.48 | 0.82 | model and extracted |
+
+The pilot rows power the macro up from 0 V with the pilot applied. The project adds rows of its
+own for headroom and start-up: every device that must stay saturated keeps at least 0.059 V
+above its vdsat at every corner and at both ends of the supply and temperature ranges (at least
+0.05 V), and after a 20 us supply ramp VMID settles at 0.446 to 0.450 of VDD with nodes A and B
+within 6.5 mV of it, with +1 or -1 uA of input DC, including fast MOS at -40 C and 3.6 V.
+
+Without trim, mid code (16) gives 1032.4 kHz at tt, 883.5 kHz at ss_cold and 1184.4 kHz at
+ff_hot (range bench), so the trim range of 2 to 29 brackets 1.00 MHz at every corner.
+
+![BPO and LPO response](plot_response.png)
+
+![LP THD against amplitude](plot_thd.png)
+
+![Supply rejection](plot_psr.png)
+
+![Input-referred noise](plot_noise.png)
+
+These four plots are from `scripts/datasheet_plots.py`, on the extracted core, at the code whose
+band-pass peak lies nearest 1.00 MHz with 0.5 uA of input DC (1 uA for THD).
+
+## Trim over every code and drift
+
+The Verilog-A model (`model/inspilo.va`) stands for the macro in records too long for the sign-off.
+Its parameters are fitted at each corner from the exccii, tdac and cfilt block benches on their
+extracted layouts, and it agrees with the transistors on f0 within 0.82 % at mid code.
+`make model-records` trims it over all 32 codes at every corner and sweeps the 27 C code over
+temperature (`doc/model_records.md`).
+
+![f0 against code](plot_f0_code.png)
+
+On the model, the production trim over all 32 codes chose code 13 at tt, 24 at ss_cold and 6 at
+ff_hot, each at its own temperature, with f0 at the chosen code of 987.9, 987.0 and 1003.0 kHz.
+The model picks one code lower than the transistors at tt and ss_cold because it has no DC shift
+of Rx and no lag of its own in the output stage. Code 0 to code 31 spans 769 to 1261 kHz at tt,
+658 to 1074 kHz at ss_cold and 884 to 1452 kHz at ff_hot. In 5 C steps the model's 27 C code
+falls 3.0 %, 3.8 % and 2.2 % from 27 C to -40 C and rises 1.3 %, 1.7 % and 0.9 % to 85 C at the
+three process corners, with f0 rising monotonically with temperature.
+
+A part is trimmed at 27 C only, so f0 moves with temperature afterwards. On the extracted core
+(`make drift`, transistors at 0.7 uA of input DC), the code trimmed at 27 C gives:
+
+| corner | code | f0 at -40 C (kHz) | f0 at 27 C (kHz) | f0 at 85 C (kHz) | drift to -40 C (%) | drift to 85 C (%) |
+|---|---|---|---|---|---|---|
+| tt | 14 | 973.9 | 1002.9 | 1015.1 | -2.89 | +1.22 |
+| ss_cold | 22 | 962.6 | 999.0 | 1015.2 | -3.65 | +1.62 |
+| ff_hot | 6 | 973.2 | 993.5 | 1001.3 | -2.05 | +0.79 |
+
+The worst figure is 962.6 kHz at slow process and -40 C, 3.65 % below the 27 C figure and
+below the 970 kHz that f0_trimmed allows, while 85 C stays within +1.62 %. The cause is in the
+conveyor's followers. ISET is PTAT, so Rx would stay flat if Rx were UT / (2 k ISET) with a fixed
+k. The followers' k moves with temperature instead: at the same PTAT ISET the exccii block
+bench at tt reads Rx1 at code 16 2.8 % higher at -40 C than at 27 C (5.716 against
+5.562 kOhm) and 1.1 % lower at 85 C. The DAC's ISET at code 16 sits 0.6 % below the PTAT ratio
+at -40 C and adds to it. C1 and C2 move by less than 0.03 % over the range. The f0_trimmed row
+is met at every corner because each corner is trimmed at its own temperature; a part trimmed
+at 27 C and run at -40 C on slow silicon is not.
+
+The model records below show the same trend in 5 C steps.
+
+![f0 against temperature](plot_f0_temperature.png)
+
+## Corners and crossings
+
+Every block bench was also run at the crossings of process, supply and temperature, and with the
+MOS and passive corners set against each other (`make crossings`, `doc/crossings.md`). No block
+missed a row there.
+
+## Layout
+
+| block | size (um) | |
+|---|---|---|
+| exccii | 138.5 x 44.2 | ![exccii](exccii_layout.png) |
+| tdac | 175.4 x 177.4 | ![tdac](tdac_layout.png) |
+| cfilt | 290.8 x 156.6 | ![cfilt](cfilt_layout.png) |
+
+Each block passes DRC, LVS and the project's LU.b and wide-line spacing measurements in its own
+sign-off configuration.
+
+## Not met
+
+The 20-sample mismatch row on the extracted core is open: 5 of the 20 trims did not finish within
+the trim bench's time-out, so the sign-off judges the macro with exccii and tdac as schematics
+(`doc/failures/extracted-macro-operating-point.md`).
+
+The dynamic range stretch row reads 44.85 dB at tt and 44.49 dB at ff_hot against at least
+45 dB. It gates nothing. Three recorded attempts on the output stage and the mid-rail did not
+reach it, because about 85 % of the noise comes from the conveyor's input branch and sensing
+lines (`doc/failures/dynamic-range-stretch.md`).
