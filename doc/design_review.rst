@@ -109,9 +109,10 @@ Second review
      - serious
      - exccii, tdac and cfilt are drawn, pass their own sign-off and run extracted in the macro.
        The command benches seed their operating points from a converged one, because ngspice
-       finds none from zero at some input DC on the extracted core
+       finds none from zero at some input DC on the extracted core; the seeds leave out the
+       DAC's bit slices, so one seed serves every code
        (``doc/failures/extracted-macro-operating-point.md``).
-     - trim and psr at all, on the extracted core
+     - trim and psr at all, and the 20 mismatch trims at tt, on the extracted core
    * - S3
      - The trim holds only for the bench's own capacitance at LPO and IIN.
      - serious

@@ -10,6 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL_NAME = "inspilo_fit"
 
 
+# Some fresh decks on the extracted core find no operating point
+# (doc/failures/extracted-macro-operating-point.md). Such a deck is rerun once with ngspice's
+# fallback transient operating point at 5 ns steps, which settles them at the cost of a few minutes.
+SLOW_FALLBACK = "optran 1 1 1 5n 150u 0"
+
+
 class RunError(RuntimeError):
     pass
 
@@ -25,6 +31,17 @@ def ngspice(folder, name, text):
             or "error" in done.stderr.lower():
         raise RunError(f"ngspice failed on {folder / name}.sp (see its log)")
     return log
+
+
+def simulate(folder, name, text, log=print):
+    """ngspice, and once more with the slow fallback if the deck finds no operating point"""
+    try:
+        return ngspice(folder, name, text)
+    except RunError:
+        log(f"  {name}: no operating point, rerun with a 5 ns fallback")
+    if "set noaskquit\n" not in text:
+        raise RunError(f"{name}: the deck has no control block to take the fallback")
+    return ngspice(folder, f"{name}_slow", text.replace("set noaskquit\n", f"set noaskquit\n{SLOW_FALLBACK}\n", 1))
 
 
 def block(folder, header, netlist, name):
@@ -66,24 +83,28 @@ set noaskquit
 """
 
 
-def seed(folder, header, cells, top, code=16, dc=0.5e-6):
-    """Node sets for the macro from one operating point, for later decks in the folder"""
-    text = macro_deck("seed", header, cells, top, code, f"iin cath IIN dc {dc}",
-                      "op\nset filetype=ascii\nwrite seed.raw")
-    ngspice(folder, "seed", text)
-    path = Path(folder) / "nodesets.spice"
-    path.write_text(nodesets.lines(nodesets.read_voltages(Path(folder) / "seed.raw")))
+def seed(folder, header, cells, top, code=16, dc=0.5e-6, start=None, log=print):
+    """Node sets for the macro from one operating point, for later decks in the folder
+
+    start is an earlier seed to begin from; the deck is rerun with the slow fallback if needed."""
+    name = f"seed_{code:02d}_{int(round(dc * 1e9))}n"
+    text = macro_deck(name, header, cells, top, code, f"iin cath IIN dc {dc}",
+                      f"op\nset filetype=ascii\nwrite {name}.raw", seed=start)
+    simulate(folder, name, text, log)
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(nodesets.lines(nodesets.read_voltages(Path(folder) / f"{name}.raw")))
     return path
 
 
-def sweep(folder, name, header, cells, top, code, dc=0.0, environment="env.sp", points=400, seed=None):
+def sweep(folder, name, header, cells, top, code, dc=0.0, environment="env.sp", points=400, seed=None,
+          log=print):
     """BPO and LPO over the input current, as (freq, bpo, lpo) complex arrays"""
     if environment == "tester.sp":
         source = f"vsense src IIN 0\niin 0 src dc {dc} ac 1"
     else:
         source = f"iin cath IIN dc {dc} ac 1"
     control = f"ac dec {points} 200k 5meg\nwrdata {name}.dat i(vbpo) i(vlpo)"
-    ngspice(folder, name, macro_deck(name, header, cells, top, code, source, control, environment, seed))
+    simulate(folder, name, macro_deck(name, header, cells, top, code, source, control, environment, seed), log)
     data = np.loadtxt(Path(folder) / f"{name}.dat")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 

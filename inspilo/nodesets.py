@@ -8,6 +8,11 @@ from pathlib import Path
 # easy bias seeds every later deck of the same corner and sample.
 VARIABLE = re.compile(r"^\s*\d+\s+(\S+)\s+(\S+)\s*$")
 
+# The DAC's bit slices (each bit's inverter pair, its switch and its unit drain) sit at levels set
+# by the code. Set to another code's levels they stop Newton at codes where every other node of a
+# mid-code seed would converge, so the node sets leave them out and a seed serves every code.
+CODE_NODES = re.compile(r"\.xdac\.(?:off|on|s|n)[0-4]$")
+
 
 class NodesetError(ValueError):
     pass
@@ -36,9 +41,11 @@ def read_voltages(path):
     return voltages
 
 
-def lines(voltages, prefix="xdut."):
-    """.nodeset lines for the nodes inside the macro, leaving out device-internal nodes"""
-    keep = sorted(name for name in voltages if name.startswith(prefix) and "#" not in name)
+def lines(voltages, prefix="xdut.", leave_out=CODE_NODES):
+    """.nodeset lines for the nodes inside the macro, leaving out device-internal nodes and the
+    nodes that follow the code"""
+    keep = sorted(name for name in voltages if name.startswith(prefix) and "#" not in name
+                  and not (leave_out and leave_out.search(name)))
     if not keep:
         raise NodesetError(f"no node under {prefix} to set")
     return "".join(f".nodeset v({name})={voltages[name]:.9g}\n" for name in keep)

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from macro_ac import PDK, ROOT, write_spiceinit  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from inspilo import measure  # noqa: E402
+from inspilo import measure, model_runs  # noqa: E402
 
 RUNS = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
@@ -37,10 +37,8 @@ THD_CORNERS = ("tt", "ss_cold", "ff_hot")
 PSR_TONE = 0.01
 COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 
-# Some fresh decks on the extracted core find no operating point (see
-# doc/failures/extracted-macro-operating-point.md). Such a deck is run once more with the fallback
-# transient operating point at 5 ns steps, which settles it at the cost of a few minutes.
-SLOW_FALLBACK = "optran 1 1 1 5n 150u 0"
+# the fallback for a deck that finds no operating point, shared with the benches
+SLOW_FALLBACK = model_runs.SLOW_FALLBACK
 
 print_lock = threading.Lock()
 

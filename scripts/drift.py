@@ -13,24 +13,14 @@ from model_records import corners, header, netlist, prepare  # noqa: E402
 REPORT = ROOT / "doc/drift.md"
 INPUT_DC = 0.7e-6   # the trim's input DC
 TEMPS = (-40, 27, 85)
-SLOW_FALLBACK = "optran 1 1 1 5n 150u 0"
 
 
 def f0_at(folder, head, cells, code, tag):
-    """f0 and Q on BPO; a run with no operating point is rerun once with the slow fallback"""
+    """f0 and Q on BPO, seeded from an operating point at the same code"""
     top = f".include {ROOT / 'spice/inspilo.spice'}"
-    try:
-        seed = model_runs.seed(folder, head, f".include {cells}", top, code, INPUT_DC)
-    except model_runs.RunError:
-        seed = None
-    try:
-        response = model_runs.sweep(folder, f"{tag}_{code:02d}", head, f".include {cells}", top, code,
-                                    dc=INPUT_DC, seed=seed)
-    except model_runs.RunError:
-        print(f"  {folder.name} code {code}: no operating point, rerun with a 5 ns fallback", flush=True)
-        response = model_runs.sweep(folder, f"{tag}_{code:02d}_slow", head, f".include {cells}",
-                                    f"{top}\n.control\n{SLOW_FALLBACK}\n.endc", code, dc=INPUT_DC, seed=seed)
-    return model_runs.f0_q(response)
+    seed = model_runs.seed(folder, head, f".include {cells}", top, code, INPUT_DC)
+    return model_runs.f0_q(model_runs.sweep(folder, f"{tag}_{code:02d}", head, f".include {cells}", top,
+                                            code, dc=INPUT_DC, seed=seed))
 
 
 def drift(name):

@@ -58,3 +58,17 @@ def test_no_macro_node_is_refused(tmp_path):
     path = raw(tmp_path, [("iin", "voltage")], ["1.48"])
     with pytest.raises(nodesets.NodesetError, match="no node under xdut"):
         nodesets.lines(nodesets.read_voltages(path))
+
+
+def test_dac_bit_slices_are_left_out(tmp_path):
+    # the bit slices follow the code, so a seed taken at one code must not pin them at another
+    variables = [("v(xdut.xdac.off0)", "voltage"), ("v(xdut.xdac.on4)", "voltage"),
+                 ("v(xdut.xdac.s2)", "voltage"), ("v(xdut.xdac.n3)", "voltage"),
+                 ("v(xdut.xdac.nib1)", "voltage"), ("v(xdut.xdac.vgate)", "voltage"),
+                 ("v(xdut.xcore.n1)", "voltage")]
+    path = raw(tmp_path, variables, ["3.3", "0", "1.9", "2.3", "0.39", "0.82", "1.1"])
+    text = nodesets.lines(nodesets.read_voltages(path))
+    assert text == (".nodeset v(xdut.xcore.n1)=1.1\n.nodeset v(xdut.xdac.nib1)=0.39\n"
+                    ".nodeset v(xdut.xdac.vgate)=0.82\n")
+    every = nodesets.lines(nodesets.read_voltages(path), leave_out=None)
+    assert "v(xdut.xdac.off0)=3.3\n" in every and "v(xdut.xdac.n3)=2.3\n" in every

@@ -96,9 +96,7 @@ f0 is read at the peak of the BPO response, and Q is f0 divided by the -3 dB ban
 The figures below come from `signoff sim` runs of every bench at tt, ss_cold and ff_hot with
 exccii, tdac and cfilt as their extracted layouts (capacitance only, the layout keys of the three
 blocks in `signoff/inspilo.toml`), vmid and iout as schematics with the kit's junction areas, and
-the top level's estimated wire loads. The committed configuration judges exccii and tdac as
-schematics, because with both extracted 5 of the 20 mismatch trims at tt outran the trim bench's
-time-out in the clean-clone sign-off (`signoff/pending`, extracted-core-mismatch). Where a bench reports several values,
+the top level's estimated wire loads. Where a bench reports several values,
 every one is judged. The trim rows are taken after the production trim, with the part judged at
 -1, 0 and +1 uA of input DC. The datasheet (`doc/datasheet.md`) gives the same figures with its
 plots.
@@ -109,7 +107,7 @@ plots.
 | range_low, f0 at code 2 (kHz) | at most 1000 | 804.3 | 690.9 | 921.9 | met |
 | range_high, f0 at code 29 (kHz) | at least 1000 | 1226.3 | 1046.9 | 1407.7 | met |
 | q_trimmed | 0.9 to 1.1 | 1.008, 1.009, 1.017 | 0.998, 1.000, 1.009 | 1.022, 1.022, 1.030 | met |
-| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.979 to 1.059 (15 of 20 finished) | | | open, pending |
+| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.979 to 1.059 | | | met |
 | thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.27, 0.07 | 0.29, 0.08 | 0.28, 0.07 | met |
 | psr, input-referred (nA peak) | at most 50 | 34.0 | 36.0 | 30.4 | met |
 | noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.09 | 7.40 | 8.43 | met |
@@ -123,15 +121,20 @@ plots.
 | f0_trimmed_fine, stretch (kHz) | 985 to 1015 | as f0_trimmed | | | met |
 | dynamic_range, stretch (dB) | at least 45 | 44.85 | 45.63 | 44.49 | missed at tt and ff_hot |
 
-The production trim chose codes 14, 25 and 6, with residuals of +0.32, +0.14 and -0.09 %, and
+The production trim chose codes 14, 25 and 6, with residuals of +0.29, +0.11 and -0.12 %, and
 measured 6.73, 6.57 and 7.00 degrees of lag into the tester load. The benches that judge a
 trimmed part (psr, thd, noise, step, idd) first search for the code whose band-pass peak lies
 nearest 1.00 MHz, and found the same codes. Mid-code f0 before trim is 1032.4 kHz at tt,
 883.5 kHz at ss_cold and 1184.4 kHz at ff_hot (range bench).
 
+Over the 20 mismatch samples at tt the trim chose codes 10 to 19, with residuals of -0.52 to
++0.83 %, and the trimmed parts gave f0 of 981.8 to 1011.2 kHz and Q of 0.979 to 1.059 at -1, 0
+and +1 uA of input DC.
+
 On the extracted core ngspice often finds no operating point from zero when the input DC lies
 between 0 and 0.4 uA. The trim and model benches therefore seed each deck with node sets from a
-converged operating point of the same code (`doc/failures/extracted-macro-operating-point.md`).
+converged operating point. The node sets leave out the DAC's bit slices, whose levels follow the
+code, so that one seed serves every code (`doc/failures/extracted-macro-operating-point.md`).
 
 A part is trimmed once, at 27 C. On the extracted core (`make drift`, `doc/drift.md`), the code
 trimmed at 27 C gives 973.9, 1002.9 and 1015.1 kHz at -40, 27 and 85 C at tt (code 14),

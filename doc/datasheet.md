@@ -58,12 +58,13 @@ measured into the tester load is the figure the trim removes.
 
 | corner | code | residual (%) | lag into the tester load (degrees) |
 |---|---|---|---|
-| tt | 14 | +0.32 | 6.73 |
-| ss_cold | 25 | +0.14 | 6.57 |
-| ff_hot | 6 | -0.09 | 7.00 |
+| tt | 14 | +0.29 | 6.73 |
+| ss_cold | 25 | +0.11 | 6.57 |
+| ff_hot | 6 | -0.12 | 7.00 |
 
-Over the mismatch run at tt on the extracted core, the 15 of 20 samples that finished within the
-trim bench's time-out gave Q after trim of 0.979 to 1.059.
+Over the 20 mismatch samples at tt on the extracted core (`signoff sim signoff/inspilo.toml trim
+--corner tt`), the trim chose codes 10 to 19 with residuals of -0.52 to +0.83 %, and the trimmed
+parts gave f0 of 981.8 to 1011.2 kHz and Q of 0.979 to 1.059 at -1, 0 and +1 uA of input DC.
 
 ## Electrical characteristics
 
@@ -79,7 +80,7 @@ peak lies nearest 1.00 MHz (14, 25 and 6).
 | f0 after trim (kHz) | 970 to 1030 | 995.6, 997.8, 1005.9 | 990.6, 994.0, 1003.4 | 994.2, 996.3, 1004.4 | extracted |
 | f0 after trim, stretch (kHz) | 985 to 1015 | met | met | met | extracted |
 | Q after trim | 0.9 to 1.1 | 1.008, 1.009, 1.017 | 0.998, 1.000, 1.009 | 1.022, 1.022, 1.030 | extracted |
-| Q after trim, 20 mismatch samples at tt | 0.9 to 1.1 | 0.979 to 1.059, 15 of 20 finished | | | extracted |
+| Q after trim, 20 mismatch samples at tt | 0.9 to 1.1 | 0.979 to 1.059 | | | extracted |
 | f0 at code 2 (kHz) | at most 1000 | 804.3 | 690.9 | 921.9 | extracted |
 | f0 at code 29 (kHz) | at least 1000 | 1226.3 | 1046.9 | 1407.7 | extracted |
 | LP THD, 2 uA peak at 100 kHz on +1 and -1 uA (%) | at most 1 | 0.27, 0.07 | 0.29, 0.08 | 0.28, 0.07 | extracted |
@@ -171,10 +172,6 @@ Each block passes DRC, LVS and the project's LU.b and wide-line spacing measurem
 sign-off configuration.
 
 ## Not met
-
-The 20-sample mismatch row on the extracted core is open: 5 of the 20 trims did not finish within
-the trim bench's time-out, so the sign-off judges the macro with exccii and tdac as schematics
-(`doc/failures/extracted-macro-operating-point.md`).
 
 The dynamic range stretch row reads 44.85 dB at tt and 44.49 dB at ff_hot against at least
 45 dB. It gates nothing. Three recorded attempts on the output stage and the mid-rail did not

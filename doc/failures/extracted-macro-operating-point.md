@@ -23,24 +23,38 @@ a plain resistor did not, so the r3_cmc resistor model is not the cause.
 
 A fresh operating point converges within a few iterations when ngspice starts from node sets
 taken from a converged operating point of the same code at another input DC (code 16, 0.7 uA to
-0 uA: 5 s, with no gmin stepping). Node sets taken at another code did not help (code 16 to
-code 14 at 0 uA still failed), because the bias lines move with ISET. So the command benches seed
-their decks: the trim bench takes an operating point at mid code and 0.7 uA before its records,
-and another at the trimmed code before the judging sweeps at -1, 0 and +1 uA. The model bench
-seeds the transistor sweep at 0 uA from an operating point at 0.5 uA of the same code, and
-`make drift` seeds every sweep from its own code. The seeds are written by
-`inspilo/nodesets.py`. The deck benches run at 0.5 uA or at -1 and +1 uA of input DC, where the
-operating point converges from zero. A deck that still finds none in the trim bench is rerun once
-with the fallback transient operating point at 5 ns steps, and says so in its log.
+0 uA: 5 s, with no gmin stepping). Node sets taken at another code at first did not help (code 16
+to code 14 at 0 uA still failed). The cause is the DAC's bit slices: each bit's inverter pair,
+its switch node and its unit drain sit at levels set by the code, near a rail or a switch
+threshold, and node sets pinned at another code's levels stop Newton. Left out of the node sets,
+a seed serves every code: on the 20 tt mismatch samples of the extracted core, an operating
+point at codes 0, 15 and 31 from a code-16 seed without the bit slices converged in 3 to 15 s in
+every sample, where the full node sets had failed in 5 samples (3, 5, 9, 18 and 19, scratch
+`op` decks on the netlists of a `signoff sim` run).
 
-## What is still open
+So `inspilo/nodesets.py` writes node sets for every node inside the macro but the bit slices
+(tested in `tests/test_nodesets.py`), and the command benches seed their decks:
 
-In the clean-clone sign-off with exccii and tdac extracted, 5 of the 20 mismatch trims at tt did
-not finish within the trim bench's 20 minutes. In those samples the records at codes 0, 15 and
-31 found no operating point from the mid-code seed and each reran at 5 ns steps. The 15 that
-finished gave Q 0.979 to 1.059. The macro configuration therefore judges exccii and tdac as
-schematics until each code's record is seeded from a converged neighbour, and the extracted
-figures come from `signoff sim` runs with the two layout keys added.
+- the trim bench takes one operating point at code 16 and 1 uA of input DC, where it converges
+  from zero (at 0.5 and 0.7 uA it failed in sample 13), seeds every record from it, and then takes an
+  operating point of the trimmed code at the trim's DC, from the first, to seed the judging
+  sweeps at -1, 0 and +1 uA;
+- the model bench seeds the transistor sweep at 0 uA from an operating point at 0.5 uA of the
+  same code;
+- `make drift` seeds every sweep from its own code.
+
+The seeds are written by `inspilo/model_runs.py`. The deck benches run at 0.5 uA or at -1 and
++1 uA of input DC, where the operating point converges from zero. A command-bench deck that still
+finds none is rerun once with the fallback transient operating point at 5 ns steps
+(`model_runs.simulate`), and says so in its log.
+
+## The mismatch trims before the fix
+
+In the first clean-clone sign-off with exccii and tdac extracted, 5 of the 20 mismatch trims at
+tt did not finish within the trim bench's 20 minutes. In those samples the records at codes 0, 15
+and 31 found no operating point from the full mid-code seed and each reran at 5 ns steps. The 15
+that finished gave Q 0.979 to 1.059. The macro configuration judged exccii and tdac as schematics
+until the seeds left the bit slices out.
 
 ## Attempts that did not fix it
 
