@@ -40,19 +40,9 @@ def log(text):
     print(text, flush=True)
 
 
-def simulate(name, text):
-    try:
-        model_runs.simulate(RUN, name, text, log)
-    except model_runs.RunError as error:
-        raise trim.TrimError(str(error)) from None
-
-
 # node sets from an operating point with the photodiode, from an earlier seed if one is given
 def operating_point(code, dc, start=None):
-    try:
-        return model_runs.seed(RUN, HEADER, CELLS, TOP, code, dc, start, log)
-    except model_runs.RunError as error:
-        raise trim.TrimError(str(error)) from None
+    return model_runs.seed(RUN, HEADER, CELLS, TOP, code, dc, start, log)
 
 
 # record one code under the tester's tone
@@ -63,7 +53,8 @@ def record(code, seed):
     control = (f"tran {RECORD_STEP} {SETTLE + RECORD}\n"
                f"linearize i(vsense) i(vlpo)\n"
                f"wrdata {name}.dat i(vsense) i(vlpo)")
-    simulate(name, model_runs.macro_deck(name, HEADER, CELLS, TOP, code, source, control, "tester.sp", seed))
+    model_runs.simulate(RUN, name, model_runs.macro_deck(name, HEADER, CELLS, TOP, code, source, control,
+                                                         "tester.sp", seed), log)
     data = np.loadtxt(RUN / f"{name}.dat")
     keep = data[:, 0] >= SETTLE
     csv = RUN / f"{name}.csv"
@@ -78,10 +69,7 @@ def record(code, seed):
 # AC sweep at the chosen code, in the photodiode or the tester environment
 def sweep(code, dc, seed, environment="env.sp"):
     name = f"ac_{Path(environment).stem}_{code:02d}_{int(round(dc * 1e9))}n"
-    try:
-        return model_runs.sweep(RUN, name, HEADER, CELLS, TOP, code, dc, environment, seed=seed, log=log)
-    except model_runs.RunError as error:
-        raise trim.TrimError(str(error)) from None
+    return model_runs.sweep(RUN, name, HEADER, CELLS, TOP, code, dc, environment, seed=seed, log=log)
 
 
 def response(code, dc, seed):
@@ -114,7 +102,7 @@ def main():
             print(f"  at {dc * 1e6:+.1f} uA DC")
             print(f"f0_khz = {f0 / 1e3:.2f}")
             print(f"q = {q:.4f}")
-    except (trim.TrimError, nodesets.NodesetError) as error:
+    except (trim.TrimError, model_runs.RunError, nodesets.NodesetError) as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         return 1
     return 0

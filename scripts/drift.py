@@ -15,12 +15,18 @@ INPUT_DC = 0.7e-6   # the trim's input DC
 TEMPS = (-40, 27, 85)
 
 
-def f0_at(folder, head, cells, code, tag):
-    """f0 and Q on BPO, seeded from an operating point at the same code"""
-    top = f".include {ROOT / 'spice/inspilo.spice'}"
-    seed = model_runs.seed(folder, head, f".include {cells}", top, code, INPUT_DC)
-    return model_runs.f0_q(model_runs.sweep(folder, f"{tag}_{code:02d}", head, f".include {cells}", top,
-                                            code, dc=INPUT_DC, seed=seed))
+TOP = f".include {ROOT / 'spice/inspilo.spice'}"
+
+
+def seed(folder, head, cells, code):
+    """node sets from one operating point in this folder, which serve every code"""
+    return model_runs.seed(folder, head, f".include {cells}", TOP, code, INPUT_DC)
+
+
+def f0_at(folder, head, cells, code, tag, start):
+    """f0 and Q on BPO, from the folder's seed"""
+    return model_runs.f0_q(model_runs.sweep(folder, f"{tag}_{code:02d}", head, f".include {cells}", TOP,
+                                            code, dc=INPUT_DC, seed=start))
 
 
 def drift(name):
@@ -29,22 +35,24 @@ def drift(name):
         # code nearest 1.00 MHz at 27 C, by bisection on the BPO peak
         folder = prepare(f"drift_{name}_27")
         head, cells = header(folder, corner, 27), netlist(folder)
+        start = seed(folder, head, cells, 16)
         low, high = 0, 31
         found = {}
         while high - low > 1:
             middle = (low + high) // 2
-            found[middle] = f0_at(folder, head, cells, middle, "search")[0]
+            found[middle] = f0_at(folder, head, cells, middle, "search", start)[0]
             low, high = (middle, high) if found[middle] < 1e6 else (low, middle)
         for code in (low, high):
             if code not in found:
-                found[code] = f0_at(folder, head, cells, code, "search")[0]
+                found[code] = f0_at(folder, head, cells, code, "search", start)[0]
         code = min((low, high), key=lambda c: abs(found[c] / 1e6 - 1))
 
         # the same code at each temperature
         points = {}
         for temp in TEMPS:
             folder = prepare(f"drift_{name}_{temp:+d}")
-            points[temp] = f0_at(folder, header(folder, corner, temp), netlist(folder), code, "drift")
+            head, cells = header(folder, corner, temp), netlist(folder)
+            points[temp] = f0_at(folder, head, cells, code, "drift", seed(folder, head, cells, code))
             print(f"  {name} code {code} at {temp} C: {points[temp][0] / 1e3:.1f} kHz", flush=True)
         return name, code, points, None
     except (model_runs.RunError, measure.MeasureError, nodesets.NodesetError) as error:

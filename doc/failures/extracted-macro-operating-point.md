@@ -41,7 +41,7 @@ So `inspilo/nodesets.py` writes node sets for every node inside the macro but th
   sweeps at -1, 0 and +1 uA;
 - the model bench seeds the transistor sweep at 0 uA from an operating point at 0.5 uA of the
   same code;
-- `make drift` seeds every sweep from its own code.
+- `make drift` seeds its sweeps from one operating point in each run folder.
 
 The seeds are written by `inspilo/model_runs.py`. The deck benches run at 0.5 uA or at -1 and
 +1 uA of input DC, where the operating point converges from zero. A command-bench deck that still
