@@ -30,7 +30,8 @@ CELLS = f".include {NETLIST}"
 TOP = f".include {ROOT / 'spice/inspilo.spice'}"
 
 # The first operating point is taken at 1 uA of input DC, where it converges from zero on the
-# extracted core, while between 0 and 0.4 uA it often does not
+# extracted core in all but one (tt sample 9, rerun with the slow fallback) of the 23 sign-off
+# trims, while between 0 and 0.4 uA it often does not
 # (doc/failures/extracted-macro-operating-point.md). Its node sets seed every record, and an
 # operating point of the trimmed code at the trim's DC seeds the judging sweeps.
 SEED_DC = 1e-6

@@ -202,7 +202,7 @@ on the pending list.
 | `make crossings` | runs every block bench at the crossings and writes `doc/crossings.md` |
 | `make test` | installs the Python packages, netlists the leaves, draws the layouts, checks the junction areas that ngspice sees, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-`make test` took 29.5 minutes on 8 cores in a clean clone with an empty HOME, 25 minutes of it the macro benches on the extracted core, of which the 23 trim runs (three corners and 20 mismatch samples) take 12. While you design, run one bench at one corner
+`make test` took 29.1 and 29.4 minutes on 8 cores in two clean-clone runs with an empty HOME, 25 minutes of it the macro benches on the extracted core, of which the 23 trim runs (three corners and 20 mismatch samples) take 12. While you design, run one bench at one corner
 with `signoff sim signoff/inspilo.toml BENCH --corner tt`. The benches are in `benches/`, each
 a plain ngspice deck that prints `name = number`. The trim bench (`benches/trim_bench.py`) runs
 the production trim on the transistor-level macro through the sign-off's netlist. After you edit
