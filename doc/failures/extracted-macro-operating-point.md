@@ -36,7 +36,8 @@ So `inspilo/nodesets.py` writes node sets for every node inside the macro but th
 (tested in `tests/test_nodesets.py`), and the command benches seed their decks:
 
 - the trim bench takes one operating point at code 16 and 1 uA of input DC, where it converges
-  from zero (at 0.5 and 0.7 uA it failed in sample 13), seeds every record from it, and then takes an
+  from zero in 22 of the 23 sign-off trims (tt sample 9 took the slow fallback; at 0.5 and 0.7 uA
+  it failed in sample 13), seeds every record from it, and then takes an
   operating point of the trimmed code at the trim's DC, from the first, to seed the judging
   sweeps at -1, 0 and +1 uA;
 - the model bench seeds the transistor sweep at 0 uA from an operating point at 0.5 uA of the
