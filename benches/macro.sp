@@ -3,15 +3,8 @@
 * supply, with an optional power-up ramp
 vsup VDD 0 dc {vdd} ac {vac} pwl(0 {vstart} {tramp} {vdd})
 
-* PTAT reference, 1.00 uA at 27 C, from a quiet rail: a 1 V PTAT level across a resistor whose
-* linear coefficient makes it proportional to absolute temperature drives a linear VCCS, because a
-* behavioural source here stalled ngspice's operating point and transients at node IREF
-iptat 0 ptat dc 1m
-rptat ptat 0 1k tc1={1/300.15}
-gref quiet IREF ptat 0 {iref27}
-vquiet quiet 0 dc 3.3
-rref IREF 0 50meg
-cref IREF 0 1p
+* reference input
+.include iref.sp
 
 * trim code pins through 1 kOhm, ramping with the supply
 vd0 d0s 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 {vstart*(floor(code/1)-2*floor(code/2))} {tramp} {vdd*(floor(code/1)-2*floor(code/2))})

@@ -4,15 +4,8 @@ Inspilo tdac block: ISET over every code, DNL, monotonicity and the pedestal sin
 * supply
 vsup VDD 0 dc {vdd}
 
-* PTAT reference, 1.00 uA at 27 C, from a quiet rail: a 1 V PTAT level across a resistor whose
-* linear coefficient makes it proportional to absolute temperature drives a linear VCCS, because a
-* behavioural source here stalled ngspice's operating point and transients at node IREF
-iptat 0 ptat dc 1m
-rptat ptat 0 1k tc1={1/300.15}
-gref quiet IREF ptat 0 {iref27}
-vquiet quiet 0 dc 3.3
-rref IREF 0 50meg
-cref IREF 0 1p
+* reference input
+.include benches/iref.sp
 
 * code pins through 1 kOhm
 vd0 d0s 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
@@ -38,7 +31,7 @@ viset iset_rx ISET 0
 vib1 IB1 0 dc 1.5
 vib2 IB2 0 dc 1.5
 
-* the reference pin read through an ammeter, since rref takes a little of the source
+* the reference pin read through an ammeter, since rref adds a little to the source
 vpin IREF iref_pin 0
 xdut VDD 0 iref_pin D0 D1 D2 D3 D4 ISET IB1 IB2 tdac
 
