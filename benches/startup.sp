@@ -1,4 +1,4 @@
-Inspilo start-up from the supply ramp with residual input DC of either sign
+Inspilo start-up from the supply ramp with residual input DC of either sign and none
 .include spice/inspilo.spice
 .include benches/env.sp
 .param code=16 vac=0 vstart=0 tramp=20u iref27=1u idc=1u
@@ -6,7 +6,7 @@ iin cath IIN dc {idc}
 .option method=gear
 .control
 set noaskquit
-foreach dc 1u -1u
+foreach dc 1u 0 -1u
   alterparam idc=$dc
   reset
   save v(VDD) v(xdut.vmid) v(xdut.nodea) v(IIN) i(vlpo) i(vbpo)

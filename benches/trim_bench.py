@@ -17,8 +17,16 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 
+# a part is trimmed once on the tester, at 27 C and 3.3 V, at its own process and passives
+TRIM_AT = (27.0, 3.3)
+
 # input DC where f0 lies midway between 0 and 1 uA of residual DC
 TRIM_DC = 0.7e-6
+JUDGE_DC = (-1e-6, 0.0, 1e-6)
+
+# the field: every temperature and supply the part meets with the one code
+FIELD_TEMPS = (-40.0, 27.0, 85.0)
+FIELD_VDDS = (3.0, 3.3, 3.6)
 TONE_PEAK = 0.5e-6
 SETTLE = 5e-6
 RECORD = 4e-6
@@ -42,11 +50,11 @@ def log(text):
 
 
 # node sets from an operating point with the photodiode, from an earlier seed if one is given
-def operating_point(code, dc, start=None):
-    return model_runs.seed(RUN, HEADER, CELLS, TOP, code, dc, start, log)
+def operating_point(code, dc, start=None, at=TRIM_AT):
+    return model_runs.seed(RUN, HEADER, CELLS, TOP, code, dc, start, log, at)
 
 
-# record one code under the tester's tone
+# record one code under the tester's tone, at the tester's temperature and supply
 def record(code, seed):
     name = f"code_{code:02d}"
     source = (f"vsense src IIN 0\n"
@@ -55,7 +63,7 @@ def record(code, seed):
                f"linearize i(vsense) i(vlpo)\n"
                f"wrdata {name}.dat i(vsense) i(vlpo)")
     model_runs.simulate(RUN, name, model_runs.macro_deck(name, HEADER, CELLS, TOP, code, source, control,
-                                                         "tester.sp", seed), log)
+                                                         "tester.sp", seed, TRIM_AT), log)
     data = np.loadtxt(RUN / f"{name}.dat")
     keep = data[:, 0] >= SETTLE
     csv = RUN / f"{name}.csv"
@@ -68,41 +76,71 @@ def record(code, seed):
 
 
 # AC sweep at the chosen code, in the photodiode or the tester environment
-def sweep(code, dc, seed, environment="env.sp"):
-    name = f"ac_{Path(environment).stem}_{code:02d}_{int(round(dc * 1e9))}n"
-    return model_runs.sweep(RUN, name, HEADER, CELLS, TOP, code, dc, environment, seed=seed, log=log)
+def sweep(code, dc, seed, environment="env.sp", at=TRIM_AT):
+    name = f"ac_{Path(environment).stem}_{code:02d}_{int(round(dc * 1e9))}n{model_runs.tag(at)}"
+    return model_runs.sweep(RUN, name, HEADER, CELLS, TOP, code, dc, environment, seed=seed, log=log, at=at)
 
 
-def response(code, dc, seed):
-    freq, bpo, lpo = sweep(code, dc, seed)
+def response(code, dc, seed, at=TRIM_AT):
+    freq, bpo, lpo = sweep(code, dc, seed, at=at)
     try:
         return measure.bandpass_f0_q(freq, bpo, lpo)
     except measure.MeasureError as error:
-        raise trim.TrimError(f"{error} at code {code}") from None
+        raise trim.TrimError(f"{error} at code {code}, {at[0]:g} C, {at[1]:g} V") from None
+
+
+# f0 and Q of the trimmed code at one temperature and supply, over the residual input DC
+def judge(code, seed, at):
+    if at != TRIM_AT:
+        seed = operating_point(code, TRIM_DC, seed, at)
+    points = []
+    for dc in JUDGE_DC:
+        f0, q, _ = response(code, dc, seed, at)
+        log(f"  {at[0]:+g} C, {at[1]:g} V, {dc * 1e6:+.1f} uA DC: f0 {f0 / 1e3:.2f} kHz, Q {q:.4f}")
+        points.append((f0, q))
+    return points
+
+
+def corner_at():
+    return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def main():
     write_spiceinit(RUN)
-    print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    sample = os.environ.get("SIGNOFF_SEED") or ""
+    own = corner_at()
+    print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {sample or 'none'}, "
+          f"trimmed at {TRIM_AT[0]:g} C and {TRIM_AT[1]:g} V, judged at {own[0]:g} C and {own[1]:g} V")
     try:
-        seed = operating_point(16, SEED_DC)
-        result = trim.search(lambda code: record(code, seed), log=lambda text: log("  " + text))
+        first = operating_point(16, SEED_DC)
+        result = trim.search(lambda code: record(code, first), log=lambda text: log("  " + text))
         print(f"code = {result.code}")
         print(f"residual_pct = {result.residual_pct:.3f}")
 
         # lag from x1 to the LPO pin into the tester's own load, at the photodiode's f0
-        seed = operating_point(result.code, TRIM_DC, seed)
+        seed = operating_point(result.code, TRIM_DC, first)
         f0, _, _ = response(result.code, TRIM_DC, seed)
         freq, _, lpo = sweep(result.code, TRIM_DC, seed, "tester.sp")
         lag = -(math.degrees(np.angle(np.interp(f0, freq, lpo))) + 90.0)
         print(f"lp_lag_deg = {lag:.3f}")
 
-        # judge the trimmed part with the photodiode, over the residual input DC
-        for dc in (-1e-6, 0.0, 1e-6):
-            f0, q, _ = response(result.code, dc, seed)
-            print(f"  at {dc * 1e6:+.1f} uA DC")
+        # judge the trimmed code at the corner's own temperature and supply
+        judged = {own: judge(result.code, seed, own)}
+        for f0, q in judged[own]:
             print(f"f0_khz = {f0 / 1e3:.2f}")
             print(f"q = {q:.4f}")
+
+        # the same code over the field, AC sweeps only; the mismatch samples judge the corner alone
+        if sample:
+            return 0
+        for temp in FIELD_TEMPS:
+            for vdd in FIELD_VDDS:
+                at = (temp, vdd)
+                if at not in judged:
+                    judged[at] = judge(result.code, seed, at)
+                for f0, q in judged[at]:
+                    print(f"f0_field_khz = {f0 / 1e3:.2f}")
+                    print(f"q_field = {q:.4f}")
     except (trim.TrimError, model_runs.RunError, nodesets.NodesetError) as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         return 1

@@ -66,9 +66,19 @@ def fit(folder, header, netlist, temp_c):
     return card, top, left_out, dac_residual, params
 
 
-def macro_deck(name, header, cells, top, code, source, control, environment="env.sp", seed=None):
+def conditions(at):
+    """Lines that move the header's temperature and supply, for at = (temp_c, vdd_v)"""
+    if at is None:
+        return ""
+    temp, vdd = at
+    return f".temp {temp:g}\n.param vdd={vdd:g}"
+
+
+def macro_deck(name, header, cells, top, code, source, control, environment="env.sp", seed=None, at=None):
+    """A deck of the whole macro; at = (temp_c, vdd_v) moves the header's temperature and supply"""
     return f"""Inspilo {name} at code {code}
 .include {header}
+{conditions(at)}
 {cells}
 {top}
 .include {ROOT / 'benches' / environment}
@@ -83,13 +93,18 @@ set noaskquit
 """
 
 
-def seed(folder, header, cells, top, code=16, dc=0.5e-6, start=None, log=print):
+def tag(at):
+    """File name part for a temperature and supply, empty for the header's own"""
+    return "" if at is None else f"_{at[0]:+g}c_{at[1]:g}v"
+
+
+def seed(folder, header, cells, top, code=16, dc=0.5e-6, start=None, log=print, at=None):
     """Node sets for the macro from one operating point, for later decks in the folder
 
     start is an earlier seed to begin from; the deck is rerun with the slow fallback if needed."""
-    name = f"seed_{code:02d}_{int(round(dc * 1e9))}n"
+    name = f"seed_{code:02d}_{int(round(dc * 1e9))}n{tag(at)}"
     text = macro_deck(name, header, cells, top, code, f"iin cath IIN dc {dc}",
-                      f"op\nset filetype=ascii\nwrite {name}.raw", seed=start)
+                      f"op\nset filetype=ascii\nwrite {name}.raw", seed=start, at=at)
     simulate(folder, name, text, log)
     path = Path(folder) / f"{name}.spice"
     path.write_text(nodesets.lines(nodesets.read_voltages(Path(folder) / f"{name}.raw")))
@@ -97,14 +112,14 @@ def seed(folder, header, cells, top, code=16, dc=0.5e-6, start=None, log=print):
 
 
 def sweep(folder, name, header, cells, top, code, dc=0.0, environment="env.sp", points=400, seed=None,
-          log=print):
+          log=print, at=None):
     """BPO and LPO over the input current, as (freq, bpo, lpo) complex arrays"""
     if environment == "tester.sp":
         source = f"vsense src IIN 0\niin 0 src dc {dc} ac 1"
     else:
         source = f"iin cath IIN dc {dc} ac 1"
     control = f"ac dec {points} 200k 5meg\nwrdata {name}.dat i(vbpo) i(vlpo)"
-    simulate(folder, name, macro_deck(name, header, cells, top, code, source, control, environment, seed), log)
+    simulate(folder, name, macro_deck(name, header, cells, top, code, source, control, environment, seed, at), log)
     data = np.loadtxt(Path(folder) / f"{name}.dat")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
