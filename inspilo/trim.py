@@ -46,6 +46,10 @@ class PartError(TrimError):
     """The records are sound but the part cannot be trimmed"""
 
 
+class InvertedChannelError(RecordError):
+    """The end codes read where no code can put LPO, about 180 deg away: a tester channel is inverted"""
+
+
 @dataclass
 class Record:
     time: np.ndarray
@@ -188,6 +192,25 @@ def percent_per_degree(q=1.0):
     return 100 * (math.pi / 180) / (2 * q)
 
 
+# a reading this far inside the half plane that no code reaches is taken as an inverted channel
+INVERTED_MARGIN_DEG = 10.0
+
+
+def unreachable(phase_deg, lag_deg):
+    """True where the low-pass phase of no biquad can lie: above 0 deg less the lag"""
+    return INVERTED_MARGIN_DEG < _wrap_deg(phase_deg + lag_deg) < 180.0 - INVERTED_MARGIN_DEG
+
+
+def inverted_channel(records):
+    """Name the channel whose DC reads against the record format's signs, or both if neither does"""
+    names = []
+    if any(np.mean(record.lpo) < 0 for record in records):
+        names.append("LPO (lpo_a reads negative, while LPO always sources its pedestal)")
+    if any(np.mean(record.iin) < 0 for record in records):
+        names.append("IIN (iin_a reads negative, while the trim's DC flows into IIN)")
+    return " and ".join(names) if names else "LPO or IIN (their DC signs are as the format gives)"
+
+
 def search(phase_of_code, codes=range(32), target_deg=-90.0, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG,
            q=1.0, log=print):
     codes = sorted(codes)
@@ -216,6 +239,11 @@ def search(phase_of_code, codes=range(32), target_deg=-90.0, lag_deg=LPO_LAG_WIT
     low, high = 0, len(codes) - 1
     low_phase = read(low)
     high_phase = read(high)
+    if unreachable(low_phase, lag_deg) and unreachable(high_phase, lag_deg):
+        raise InvertedChannelError(
+            f"code {codes[low]} gives {low_phase:.2f} deg and code {codes[high]} gives "
+            f"{high_phase:.2f} deg, where no code can put LPO (between -180 and 0 deg less the "
+            f"{lag_deg:.2f} deg lag): about 180 deg off, so a tester channel reads inverted")
     if not min(low_phase, high_phase) <= target <= max(low_phase, high_phase):
         raise PartError(f"no code brackets {target:.2f} deg: code {codes[low]} gives "
                         f"{low_phase:.2f} deg, code {codes[high]} gives {high_phase:.2f} deg")
@@ -277,8 +305,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="trim", description="Inspilo production trim",
         epilog=f"exit status: {EXIT_TRIMMED} trimmed, 2 bad command line, {EXIT_BAD_RECORD} missing "
-               f"or garbled record or folder, {EXIT_BAD_PART} part refused (no bracket, not monotonic, "
-               "no tone on LPO)")
+               "or garbled record or folder, no tone on the input, or a channel read inverted, "
+               f"{EXIT_BAD_PART} part refused (no bracket, not monotonic, no tone on LPO)")
     parser.add_argument("record_dir", type=Path, help="folder with code_NN.csv records")
     parser.add_argument("--target-deg", type=finite, default=-90.0)
     parser.add_argument("--lag-deg", type=lag_in_range, default=LPO_LAG_WITH_TESTER_LOAD_DEG,
@@ -289,8 +317,11 @@ def main(argv=None):
     if args.q <= 0:
         parser.error("--q must be positive")
 
+    records = {}
+
     def phase_of_code(code):
-        return tone_phase_deg(read_record(args.record_dir / f"code_{code:02d}.csv"))
+        records[code] = read_record(args.record_dir / f"code_{code:02d}.csv")
+        return tone_phase_deg(records[code])
 
     try:
         if not args.record_dir.is_dir():
@@ -299,6 +330,10 @@ def main(argv=None):
               f"(target {args.target_deg:.2f}, lag {args.lag_deg:.2f})", flush=True)
         result = search(phase_of_code, target_deg=args.target_deg, lag_deg=args.lag_deg, q=args.q,
                         log=lambda line: print(line, flush=True))
+    except InvertedChannelError as exc:
+        print(f"trim: error: bad record: {exc}; suspected inverted channel: "
+              f"{inverted_channel(records.values())}; retest", file=sys.stderr)
+        return EXIT_BAD_RECORD
     except RecordError as exc:
         print(f"trim: error: bad record: {exc}", file=sys.stderr)
         return EXIT_BAD_RECORD

@@ -13,9 +13,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from inspilo.trim import (EXIT_BAD_PART, EXIT_BAD_RECORD, HEADER, LAG_RANGE_DEG,  # noqa: E402
-                          LPO_LAG_WITH_TESTER_LOAD_DEG, TESTER_LOAD_F, TESTER_LOAD_OHM, TONE_HZ,
-                          PartError, Record, RecordError, TrimError, TrimResult, load_lag_deg,
+from inspilo.trim import (EXIT_BAD_PART, EXIT_BAD_RECORD, EXIT_TRIMMED, HEADER,  # noqa: E402
+                          LAG_RANGE_DEG, LPO_LAG_WITH_TESTER_LOAD_DEG, TESTER_LOAD_F, TESTER_LOAD_OHM,
+                          TONE_HZ, InvertedChannelError, PartError, Record, RecordError, TrimError,
+                          TrimResult, load_lag_deg,
                           percent_per_degree, read_record, search, tone_phase_deg, trim_lag_deg)
 
 CASE_DIR = ROOT / "tests" / "cases" / "trim"
@@ -123,16 +124,12 @@ def test_phase_fit_on_case_records(code):
     assert abs(measured - expected) < 0.1
 
 
-def test_phase_fit_at_twice_the_tone_is_refused_or_wrong():
-    case = cases.CASES["crossing_above"]
+def test_phase_fit_at_twice_the_tone_is_refused():
     record = read_record(CASE_DIR / "crossing_above" / "code_11.csv")
-    expected = cases.lp_phase_deg(case, 11)
-    try:
-        measured = tone_phase_deg(record, freq=2 * TONE_HZ)
-    except TrimError as exc:
-        print(f"2 MHz fit refused: {exc}")
-        return
-    assert abs(wrapped_difference(measured, expected)) > 10.0
+    with pytest.raises(RecordError) as info:
+        tone_phase_deg(record, freq=2 * TONE_HZ)
+    print(f"2 MHz fit refused: {info.value}")
+    assert "no tone at 2 MHz on the input" in str(info.value)
 
 
 def test_percent_per_degree():
@@ -343,7 +340,7 @@ def test_case_returns_known_code(name, sign):
     assert math.copysign(1, result.residual_pct) == sign
     assert abs(result.residual_pct - exact) < 0.1
     assert abs(result.phase_deg - cases.lp_phase_deg(case, case.known_code)) < 0.1
-    assert {case.known_code - 1, case.known_code, case.known_code + 1} & set(result.readings)
+    assert {case.known_code - 1, case.known_code + 1} <= set(result.readings)
 
 
 @pytest.mark.parametrize("name", ["lag_above", "lag_below"])
@@ -548,8 +545,87 @@ def test_cli_refuses_lag_outside_range(value):
     assert "code = " not in completed.stdout
 
 
-def test_exit_codes_are_distinct():
-    assert len({0, 2, EXIT_BAD_RECORD, EXIT_BAD_PART}) == 4
+def test_each_outcome_has_its_exit_status():
+    outcomes = {
+        "trimmed": run_case_cli("crossing_above").returncode,
+        "bad command line": run_cli(CASE_DIR / "crossing_above", "--q", "0").returncode,
+        "bad record": run_case_cli("missing_record").returncode,
+        "part refused": run_case_cli("f0_too_high").returncode,
+    }
+    print(outcomes)
+    assert outcomes == {"trimmed": EXIT_TRIMMED, "bad command line": 2, "bad record": EXIT_BAD_RECORD,
+                        "part refused": EXIT_BAD_PART}
+    assert len(set(outcomes.values())) == 4
+
+
+# Inverted tester channels
+
+def edit_records(folder, column, edit):
+    """Apply edit to one column of every record in the folder, keeping comments and header"""
+    index = HEADER.index(column)
+    for path in sorted(folder.glob("code_*.csv")):
+        lines = path.read_text().splitlines()
+        rows = [line.split(",") for line in lines if line and not line.startswith(("#", HEADER[0]))]
+        values = np.array([float(row[index]) for row in rows])
+        new = iter(edit(values))
+        out = []
+        for line in lines:
+            if line and not line.startswith(("#", HEADER[0])):
+                fields = line.split(",")
+                fields[index] = f"{next(new):.9e}"
+                line = ",".join(fields)
+            out.append(line)
+        path.write_text("\n".join(out) + "\n")
+    return folder
+
+
+def test_search_refuses_readings_half_a_turn_off():
+    phases = {code: wrapped_difference(phase + 180.0, 0.0) for code, phase in linear_table(11.3).items()}
+    with pytest.raises(InvertedChannelError, match="about 180 deg off"):
+        table_search(phases)
+
+
+def test_search_keeps_part_refusal_near_zero_phase():
+    # f0 far above the tone: LPO leads towards 0 deg but never past it
+    phases = {code: -4.0 + 0.01 * code for code in range(32)}
+    with pytest.raises(PartError) as info:
+        table_search(phases)
+    assert not isinstance(info.value, InvertedChannelError)
+
+
+@pytest.mark.parametrize("column, named, not_named", [
+    ("lpo_a", "suspected inverted channel: LPO", "IIN (iin_a"),
+    ("iin_a", "suspected inverted channel: IIN", "LPO (lpo_a"),
+])
+def test_inverted_channel_is_a_bad_record_through_cli(tmp_path, column, named, not_named):
+    case = cases.Case(11.3, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG)
+    folder = edit_records(write_case(tmp_path / "inverted", case), column, lambda values: -values)
+    completed = run_cli(folder)
+    assert completed.returncode == EXIT_BAD_RECORD
+    assert named in completed.stderr and not_named not in completed.stderr
+    assert "about 180 deg off" in completed.stderr
+    assert "code = " not in completed.stdout
+
+
+def test_inverted_tone_with_right_dc_names_both_channels(tmp_path):
+    case = cases.Case(11.3, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG)
+    folder = edit_records(write_case(tmp_path / "inverted_tone", case), "lpo_a",
+                          lambda values: 2 * np.mean(values) - values)
+    completed = run_cli(folder)
+    assert completed.returncode == EXIT_BAD_RECORD
+    assert "suspected inverted channel: LPO or IIN" in completed.stderr
+
+
+def test_channel_skew_adds_to_the_lag(tmp_path):
+    # LPO sampled 10 ns late reads 3.6 deg more lag, which --lag-deg must carry
+    case = cases.Case(11.3, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG)
+    skew_deg = 360 * TONE_HZ * 10e-9
+    folder = write_case(tmp_path / "skewed", cases.Case(11.3, lag_deg=LPO_LAG_WITH_TESTER_LOAD_DEG + skew_deg))
+    plain = int(cli_values(run_cli(folder))["code"])
+    carried = int(cli_values(run_cli(folder, "--lag-deg", LPO_LAG_WITH_TESTER_LOAD_DEG + skew_deg))["code"])
+    print(f"skewed records: code {plain} without the skew, {carried} with it")
+    assert carried == case.known_code == 11
+    assert plain != carried
 
 
 # Record reader

@@ -79,13 +79,24 @@ To trim a part from recorded files, run
 python3 -m inspilo.trim RECORD_DIR
 ```
 
-where `RECORD_DIR` holds `code_NN.csv` files with the header `time_s,iin_a,lpo_a`.
+where `RECORD_DIR` holds one comma-separated file `code_NN.csv` for each code that the trim asks
+for, with the header `time_s,iin_a,lpo_a` and `#` for comment lines.
+
+| column | unit | sign and content |
+|---|---|---|
+| time_s | s | sample time, strictly increasing |
+| iin_a | A | tester current into IIN, the tone on its DC (positive, 0.7 uA) |
+| lpo_a | A | current out of LPO into the tester's input (positive, about 6 uA of pedestal) |
+
+A record needs at least 64 samples over at least two tone periods (2 us). Both channels must be
+sampled at the same instants. A skew between them adds to the lag: if LPO is sampled a time t
+after the input, add 360 degrees x 1 MHz x t (0.36 degrees per ns) to `--lag-deg`.
 
 | exit status | meaning |
 |---|---|
 | 0 | trimmed, the code is printed |
 | 2 | bad command line, including a lag outside 0 to 20 degrees |
-| 3 | a record or the record folder is missing or garbled, or the input shows no tone: retest the part |
+| 3 | a record or the record folder is missing or garbled, the input shows no tone, or the end codes read about 180 degrees from where any code can put LPO, so a tester channel is inverted (the message names it): retest the part |
 | 4 | part refused: no code brackets the target, the phase does not rise with the code, or LPO shows no tone |
 
 f0 is read at the peak of the BPO response, and Q is f0 divided by the -3 dB bandwidth of BPO

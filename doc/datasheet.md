@@ -44,13 +44,29 @@ fits the phase of LPO against the input and searches for -90 degrees less the la
 LPO pin, 6.70 degrees by default. The search reads both end codes first, bisects, then reads the
 code on each side of the final pair and keeps the nearest. A part whose phase does not rise with
 the code, or where no code brackets the target, is refused with exit status 4. A missing or
-garbled record exits with 3, so the part can be retested.
+garbled record, a record with no tone on its input, and a record set whose end codes read about
+180 degrees from where any code can put LPO exit with 3, so the part can be retested. In the last
+case the message names the channel whose DC sign is against the format below (LPO or IIN).
 
 ```
 python3 -m inspilo.trim RECORD_DIR [--lag-deg 6.70]
 ```
 
-`RECORD_DIR` holds `code_NN.csv` files with the header `time_s,iin_a,lpo_a`.
+`RECORD_DIR` holds one file `code_NN.csv` for each code that the trim asks for (two digits, 00
+to 31). Each file is comma-separated text with the header line `time_s,iin_a,lpo_a`, and lines
+that begin with `#` are comments.
+
+| column | unit | sign and content |
+|---|---|---|
+| time_s | s | sample time, strictly increasing |
+| iin_a | A | tester current into IIN, the tone on its DC (positive, 0.7 uA) |
+| lpo_a | A | current out of LPO into the tester's input (positive, about 6 uA of pedestal) |
+
+A record needs at least 64 samples over at least two tone periods (2 us), and the tone on its
+input must fit to at least 1 nA. The trim bench records 4 us at 5 ns steps after 5 us of
+settling. Both channels must be sampled at the same instants. If the LPO channel is sampled a
+time t after the input channel, LPO reads 360 degrees x 1 MHz x t more lag (0.36 degrees per
+ns), and you must add that skew to `--lag-deg` (or subtract it when LPO is sampled first).
 
 The trim bench runs this trim on the transistor-level macro. It chose the codes below, where
 the residual is the distance of the final phase from the target as a share of f0. The lag it
