@@ -68,7 +68,7 @@ schematic-png:
 
 # Python packages the scripts and tests import
 setup:
-	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 
 # regenerate the schematics that scripts type out

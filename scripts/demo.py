@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from macro_ac import ROOT, run_ac  # noqa: E402
 
-OUT = ROOT / "doc" / "response.png"
+OUT = ROOT / "build" / "response.png"
 
 
 def plot(freq, bpo, lpo):
