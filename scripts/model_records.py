@@ -29,11 +29,12 @@ def corners():
     return {c["name"]: c for c in limits["corner"]}
 
 
-def header(folder, corner, temp):
+def header(folder, corner, temp, vdd=None):
     models = PDK / "libs.tech/ngspice/models"
     process = corner["process"]
     passives = corner.get("res", "typ")
-    text = f"""* {corner['name']} at {temp} C
+    vdd = corner["vdd"] if vdd is None else vdd
+    text = f"""* {corner['name']} at {temp} C, {vdd} V
 .lib {models / 'cornerMOSlv.lib'} mos_{process}
 .lib {models / 'cornerMOShv.lib'} mos_{process}
 .lib {models / 'cornerRES.lib'} res_{passives}
@@ -43,7 +44,7 @@ def header(folder, corner, temp):
 .include {models / 'sg13g2_bondpad.lib'}
 .option method=gear reltol=1e-4 pivrel=1e-2
 .temp {temp}
-.param vdd={corner['vdd']}
+.param vdd={vdd}
 """
     path = Path(folder) / "header.spice"
     path.write_text(text)

@@ -158,8 +158,12 @@ rises 2.8 % in the cold at the same PTAT ISET, and the DAC's ISET sits 0.6 % bel
 passives, made by `make crossings`. The frequency response at tt in `doc/response.png`, made by
 `make demo`, is from the first cut.
 
-These figures are not a sign-off. Everything that is not built or not met is listed in
-`signoff/pending`, which CI prints.
+These figures are not a sign-off. Every row of the specification that is not met, and every part
+that it asks for and that is not built, is listed in `signoff/pending`, which CI prints. vmid, iout
+and the top level are not drawn. The specification asks for the EX-CCCII, the DAC array and both
+capacitors to be drawn and extracted and for nothing more, so these three stay schematics (with
+the kit's junction areas and the top level's estimated wire loads) and are not on the pending
+list.
 
 ## Model
 
