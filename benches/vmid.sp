@@ -16,16 +16,19 @@ echo "vmid_v = $vmid_idle"
 echo "vmid_ratio = $&op1.vmid_ratio"
 echo "rth_kohm = $&rth_kohm"
 
-* supply rejection of the filter at 100 kHz and the divider's -3 dB corner
+* supply rejection of the filter at 100 kHz and 1 MHz, and its -3 dB corner
 alter itest dc = 0
 ac dec 50 100 10meg
 let ripple = mag(v(VMID))
 meas ac r100k find ripple at=100k
 let ripple_100k_db = 20*log10(r100k)
+meas ac r1meg find ripple at=1meg
+let ripple_1meg_db = 20*log10(r1meg)
 let dc_gain = ripple[0]
 meas ac fc when ripple=dc_gain/sqrt(2) fall=1
 let corner_khz = fc/1000
 echo "ripple_100k_db = $&ripple_100k_db"
+echo "ripple_1meg_db = $&ripple_1meg_db"
 echo "corner_khz = $&corner_khz"
 .endc
 .end
