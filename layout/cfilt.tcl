@@ -36,6 +36,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # draw a VSS line on TopMetal1 tied to the Metal5 sheet by one row of TopVia1
+# The via strip is 1 um wide, above the 0.62 um that Magic needs for one cut,
+# and centred in the line.
 proc vss_line {x1 y1 x2 y2} {
     rect metal6 $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
@@ -99,7 +101,8 @@ set plate_out [expr {$plate_size - $plate_in}]
 puts "unit Metal5 $plate_size um, top plate inset $plate_in um"
 
 # set the array pitch
-# Columns keep the 0.6 um MIM.b space between Metal5 plates. The channel
+# Columns step by the plate and 0.6 um, so that neighbouring top plates keep
+# 2.2 um, above the 1.64 um TM1.b. The channel
 # between the rows holds, from the bottom: a jumper pad, CA, VSS, CB and a
 # jumper pad, each line with its gap.
 set pitch_x [expr {$plate_size + 0.6}]
@@ -129,7 +132,6 @@ load cfilt
 cellname delete cfilt_units
 cellname delete $unit_cell
 
-set plates_left [expr {$origin_x + $plate_in}]
 set plates_right [expr {$origin_x + 3 * $pitch_x + $plate_out}]
 set row0_top [expr {$origin_y + $plate_out}]
 set row1_bottom [expr {$origin_y + $pitch_y + $plate_in}]
