@@ -73,7 +73,6 @@ setup:
 
 # regenerate the schematics that scripts type out
 schematics:
-	$(PYTHON) xschem/gen/tdac.py xschem/tdac.sch
 	$(PYTHON) xschem/gen/iout.py xschem/iout.sch
 
 demo: setup netlists
