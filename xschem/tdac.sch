@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Trim DAC} -600 -700 0 0 0.6 0.6 {}
-T {ISET = (36 + code) IREF / 16, each unit its own instance so that each keeps its own mismatch draw} -600 -620 0 0 0.3 0.3 {}
+T {ISET = (35 + code) (IREF + ISHARE) / 18, where ISHARE, about IREF / 9.4 at 27 C, does not scale with absolute temperature} -600 -620 0 0 0.3 0.3 {}
+T {each unit is its own instance, so that each keeps its own mismatch draw} -600 -580 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -470 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -440 0 0 {name=p3 lab=IREF}
@@ -19,8 +20,8 @@ C {iopin.sym} -600 -230 0 0 {name=p10 lab=IB1}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=IB2}
 
 T {reference diode and gate filter} 0 -160 0 0 0.4 0.4 {}
-T {IREF diode, 16 unit fingers} -40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF l=40u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IREF and the share, 18 unit fingers, so that a unit carries IREF / 16 within 2 %} -40 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF l=40u w=18u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMREF_d lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=lMREF_g lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=lMREF_s lab=VSS}
@@ -35,7 +36,7 @@ C {lab_pin.sym} 600 -30 0 1 {name=lCF_p lab=vgate}
 C {lab_pin.sym} 600 30 0 1 {name=lCF_m lab=VSS}
 
 T {cascode bias} 900 -160 0 0 0.4 0.4 {}
-T {2 units, 125 nA for vcasc} 860 -80 0 0 0.2 0.2 {}
+T {2 units, 123 nA for vcasc} 860 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MBIAS l=40u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=lMBIAS_d lab=pbias}
 C {lab_pin.sym} 880 0 0 0 {name=lMBIAS_g lab=vgate}
@@ -67,7 +68,7 @@ C {lab_pin.sym} 2220 -30 0 1 {name=lMKB1_d lab=IB1}
 C {lab_pin.sym} 2180 0 0 0 {name=lMKB1_g lab=vcasc}
 C {lab_pin.sym} 2220 30 0 1 {name=lMKB1_s lab=nib1}
 C {lab_pin.sym} 2220 0 0 1 {name=lMKB1_b lab=VSS}
-T {96 units (6 x IREF), half L, ratio within 0.8 %} 2160 170 0 0 0.2 0.2 {}
+T {96 units (5.9 x IREF with the share), half L, ratio within 0.8 %} 2160 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MIB1 l=20u w=48u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 220 0 1 {name=lMIB1_d lab=nib1}
 C {lab_pin.sym} 2180 250 0 0 {name=lMIB1_g lab=vgate}
@@ -86,15 +87,15 @@ C {lab_pin.sym} 2580 250 0 0 {name=lMIB2_g lab=vgate}
 C {lab_pin.sym} 2620 280 0 1 {name=lMIB2_s lab=VSS}
 C {lab_pin.sym} 2620 250 0 1 {name=lMIB2_b lab=VSS}
 
-T {fixed base of 36 units} 0 440 0 0 0.4 0.4 {}
-T {36 fingers, unit density} -40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCBASE l=1u w=36u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed base of 35 units, mid code at 1.03 MHz with the share} 0 440 0 0 0.4 0.4 {}
+T {35 fingers, unit density} -40 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCBASE l=1u w=35u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=lMCBASE_d lab=ISET}
 C {lab_pin.sym} -20 600 0 0 {name=lMCBASE_g lab=vcasc}
 C {lab_pin.sym} 20 630 0 1 {name=lMCBASE_s lab=nbase}
 C {lab_pin.sym} 20 600 0 1 {name=lMCBASE_b lab=VSS}
 T {unit, 40 um2 for 0.85 % sigma} -40 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MUB[35:0] l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MUB[34:0] l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=lMUB_d lab=nbase}
 C {lab_pin.sym} -20 1100 0 0 {name=lMUB_g lab=vgate}
 C {lab_pin.sym} 20 1130 0 1 {name=lMUB_s lab=VSS}
@@ -339,3 +340,70 @@ C {lab_pin.sym} 2720 1520 0 1 {name=lMIN4b_d lab=on4}
 C {lab_pin.sym} 2680 1550 0 0 {name=lMIN4b_g lab=off4}
 C {lab_pin.sym} 2720 1580 0 1 {name=lMIN4b_s lab=VSS}
 C {lab_pin.sym} 2720 1550 0 1 {name=lMIN4b_b lab=VSS}
+
+T {temperature share, VGS of the IREF diode forced across rppd, a third of it copied into the diode} 3100 -920 0 0 0.4 0.4 {}
+T {2 units, 125 nA tail} 3060 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 250 0 0 {name=MSTAIL l=40u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 220 0 1 {name=lMSTAIL_d lab=ntail}
+C {lab_pin.sym} 3080 250 0 0 {name=lMSTAIL_g lab=vgate}
+C {lab_pin.sym} 3120 280 0 1 {name=lMSTAIL_s lab=VSS}
+C {lab_pin.sym} 3120 250 0 1 {name=lMSTAIL_b lab=VSS}
+T {pair in weak inversion, ntail keeps 0.2 V} 3060 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 0 0 0 {name=MSA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -30 0 1 {name=lMSA_d lab=npa}
+C {lab_pin.sym} 3080 0 0 0 {name=lMSA_g lab=vgate}
+C {lab_pin.sym} 3120 30 0 1 {name=lMSA_s lab=ntail}
+C {lab_pin.sym} 3120 0 0 1 {name=lMSA_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 0 0 0 {name=MSB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -30 0 1 {name=lMSB_d lab=npb}
+C {lab_pin.sym} 3380 0 0 0 {name=lMSB_g lab=vshare}
+C {lab_pin.sym} 3420 30 0 1 {name=lMSB_s lab=ntail}
+C {lab_pin.sym} 3420 0 0 1 {name=lMSB_b lab=VSS}
+T {load, long L} 3060 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -750 0 0 {name=MSLA l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -720 0 1 {name=lMSLA_d lab=nload}
+C {lab_pin.sym} 3080 -750 0 0 {name=lMSLA_g lab=nload}
+C {lab_pin.sym} 3120 -780 0 1 {name=lMSLA_s lab=VDD}
+C {lab_pin.sym} 3120 -750 0 1 {name=lMSLA_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -750 0 0 {name=MSLB l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -720 0 1 {name=lMSLB_d lab=vpass}
+C {lab_pin.sym} 3380 -750 0 0 {name=lMSLB_g lab=nload}
+C {lab_pin.sym} 3420 -780 0 1 {name=lMSLB_s lab=VDD}
+C {lab_pin.sym} 3420 -750 0 1 {name=lMSLB_b lab=VDD}
+T {1 pF, dominant pole of the loop} 3660 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=CS model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 -30 0 1 {name=lCS_p lab=vpass}
+C {lab_pin.sym} 3700 30 0 1 {name=lCS_m lab=VSS}
+T {pass device, fed from VDD through the copy} 3360 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 250 0 0 {name=MSP l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 220 0 1 {name=lMSP_d lab=ncopy}
+C {lab_pin.sym} 3380 250 0 0 {name=lMSP_g lab=vpass}
+C {lab_pin.sym} 3420 280 0 1 {name=lMSP_s lab=vshare}
+C {lab_pin.sym} 3420 250 0 1 {name=lMSP_b lab=VSS}
+T {16 segments of 162 kOhm, 2.6 MOhm in all, rppd for its low TC. A 32-node chain stalled the macro's operating point at code 29} 3660 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 250 0 0 {name=RS[15:0] w=0.5e-6 l=316e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3700 220 0 1 {name=lRS_p lab=vshare,nshare[14:0]}
+C {lab_pin.sym} 3700 280 0 1 {name=lRS_m lab=nshare[14:0],VSS}
+T {cascodes keep the VDD tone off vgate} 3060 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -500 0 0 {name=MSKA l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -530 0 1 {name=lMSKA_d lab=nload}
+C {lab_pin.sym} 3080 -500 0 0 {name=lMSKA_g lab=vcasc}
+C {lab_pin.sym} 3120 -470 0 1 {name=lMSKA_s lab=npa}
+C {lab_pin.sym} 3120 -500 0 1 {name=lMSKA_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -500 0 0 {name=MSKB l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -530 0 1 {name=lMSKB_d lab=vpass}
+C {lab_pin.sym} 3380 -500 0 0 {name=lMSKB_g lab=vcasc}
+C {lab_pin.sym} 3420 -470 0 1 {name=lMSKB_s lab=npb}
+C {lab_pin.sym} 3420 -500 0 1 {name=lMSKB_b lab=VSS}
+T {3 fingers at the mirror density} 3660 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -750 0 0 {name=MSCD l=10u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -720 0 1 {name=lMSCD_d lab=ncopy}
+C {lab_pin.sym} 3680 -750 0 0 {name=lMSCD_g lab=ncopy}
+C {lab_pin.sym} 3720 -780 0 1 {name=lMSCD_s lab=VDD}
+C {lab_pin.sym} 3720 -750 0 1 {name=lMSCD_b lab=VDD}
+T {one finger, a third of the share into the IREF diode} 3960 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -750 0 0 {name=MSCO l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -720 0 1 {name=lMSCO_d lab=IREF}
+C {lab_pin.sym} 3980 -750 0 0 {name=lMSCO_g lab=ncopy}
+C {lab_pin.sym} 4020 -780 0 1 {name=lMSCO_s lab=VDD}
+C {lab_pin.sym} 4020 -750 0 1 {name=lMSCO_b lab=VDD}
