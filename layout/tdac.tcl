@@ -191,12 +191,16 @@ device_cell inv_p sg13_hv_pmos {w 1.0 l 0.4 nf 1 botc 0 viasrc 0 viadrn 0}
 device_cell kb1 sg13_hv_nmos {w 12.0 l 1.0 nf 8 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 device_cell kb2 sg13_hv_nmos {w 8.0 l 1.0 nf 8 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 set bit_units {1 2 4 8 16}
-foreach fingers [lsort -integer -unique [concat $bit_units 36]] {
+set base_units 35
+foreach fingers [lsort -integer -unique [concat $bit_units $base_units]] {
     device_cell casc$fingers sg13_hv_nmos \
         [list w 1.0 l 1.0 nf $fingers topc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 }
 device_cell filter_res rhigh {w 0.5 l 34 bar 0 guard 0}
 device_cell filter_cap cap_cmim {w 26 l 26 wmax 75 lmax 75}
+device_cell share_res rppd {w 0.5 l 158 bar 0 guard 0}
+device_cell share_pair sg13_hv_nmos {w 2.0 l 2.0 nf 1 viasrc 0 viadrn 0 viagate 0}
+device_cell share_casc sg13_hv_nmos {w 4.0 l 1.0 nf 1 viasrc 0 viadrn 0 viagate 0}
 
 # set the floorplan
 set pitch 2.3
@@ -235,8 +239,8 @@ set ring_high [expr {[row_y 43] + 1.3}]
 
 # assign the main array slots
 # Two columns of 42 active rows give 42 pairs of slots mirrored about the centre. The middle
-# pair holds D0's unit and a dummy, and every other group takes whole pairs.
-set weights {ref 8 base 18}
+# pair holds D0's unit and the odd base unit, and every other group takes whole pairs.
+set weights {ref 9 base 17}
 set pairs 26
 foreach bit {1 2 3 4} {
     set count [expr {[lindex $bit_units $bit] / 2}]
@@ -255,7 +259,7 @@ foreach row $order group [spread $weights $order] {
     dict set slot "1 [expr {41 - $row}]" $group
 }
 dict set slot "0 20" b0
-dict set slot "1 21" dummy
+dict set slot "1 21" base
 
 # report the pattern, bottom row first
 set letter {ref R base . b0 0 b1 1 b2 2 b3 3 b4 4 dummy D}
@@ -546,7 +550,7 @@ set iset_bar [expr {$ring_high + 23.8}]
 set casc_gate [expr {$casc_y - 0.625}]
 set x 8.5
 set casc_centre {}
-foreach name {base b4 b3 b2 b1 b0} fingers [concat 36 [lreverse $bit_units]] {
+foreach name {base b4 b3 b2 b1 b0} fingers [concat $base_units [lreverse $bit_units]] {
     set half [expr {$fingers * 0.69 + 0.34}]
     set cx [expr {$x + $half}]
     dict set casc_centre $name $cx
@@ -582,7 +586,7 @@ for {set j 0} {$j < [llength $track_order] - 2} {incr j} {
 }
 wire m2 $shield_x [expr {$ring_high + 0.25}] $shield_x [expr {$band_base + 2.0 * $j - 1.0}] 0.3
 via 1 $shield_x [expr {$ring_high + 0.25}]
-set base_left [expr {[dict get $casc_centre base] - 17 * 1.38}]
+set base_left [expr {[dict get $casc_centre base] + (1 - $base_units / 2.0) * 1.38}]
 rect m2 [expr {[track_x 0 nbase] - 0.2}] [expr {$band_base - 0.2}] [expr {[track_x 0 nbase] + 0.2}] [expr {$source_bar + 0.2}]
 rect m2 [track_x 0 nbase] [expr {$source_bar - 0.2}] $base_left [expr {$source_bar + 0.2}]
 
@@ -675,6 +679,242 @@ foreach y [list 1.25 [expr {$ring_low + 0.25}] [expr {$ring_high + 0.25}] $vss_r
     stack 1 4 $vss_trunk $y
 }
 
+
+# place the share resistor, 32 strips of 158 um for the 16 segments of 316 um
+# Two strips in series stand for one schematic segment, and LVS merges the chain. A dummy strip
+# on each side, both ends on VSS, keeps the outer strips' edges like the inner ones.
+puts "placing the share loop"
+set strip_first 181.0
+set strip_pitch 1.6
+set strip_y 88.6
+set pad_reach 79.24
+set strip_top [expr {$strip_y + $pad_reach}]
+set strip_bottom [expr {$strip_y - $pad_reach}]
+for {set k -1} {$k <= 32} {incr k} {
+    place share_res_$k share_res [expr {$strip_first + $k * $strip_pitch}] $strip_y
+}
+for {set k 0} {$k < 31} {incr k} {
+    set y [expr {$k % 2 ? $strip_bottom : $strip_top}]
+    set x [expr {$strip_first + $k * $strip_pitch}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + $strip_pitch + 0.18}] [expr {$y + 0.185}]
+}
+foreach k {-1 32} side {-1 1} {
+    set x [expr {$strip_first + $k * $strip_pitch}]
+    set riser [expr {$x + $side * 0.8}]
+    foreach y [list $strip_bottom $strip_top] {
+        rect m2 [expr {min($x, $riser) - 0.18}] [expr {$y - 0.185}] [expr {max($x, $riser) + 0.18}] [expr {$y + 0.185}]
+    }
+    wire m2 $riser 1.25 $riser $strip_top 0.3
+    via 1 $riser 1.25
+}
+wire m2 $strip_first 1.25 $strip_first $strip_bottom 0.36
+via 1 $strip_first 1.25
+set vshare_x [expr {$strip_first + 31 * $strip_pitch}]
+
+# set the share floorplan
+set share_right 280.0
+set tail_x 258.0
+set tail_y {4.5 6.8}
+set pair_y 14.0
+set pair_x {240.0 244.0 248.0 252.0}
+set pair_net {a b b a}
+set casc_y 24.0
+set share_casc_x {242.0 250.0}
+set pass_x 236.8
+set line_ntail 10.6
+set line_gate_a 12.45
+set line_vshare 15.55
+set line_npa 18.0
+set line_npb 19.0
+set line_vpass 36.5
+set line_nload 38.9
+set line_ncopy 42.4
+set line_copy_out 49.0
+set line_iref_low -1.0
+set copy_rows {40.0 43.5}
+set copy_x {244.0 257.0 270.0}
+
+# draw the substrate ties of the share loop
+ptap 176.0 1.0 $share_right 1.5
+ptap 236.0 9.0 $share_right 9.5
+ptap [expr {$share_right - 0.5}] 1.0 $share_right 9.5
+
+# place the tail as two units, drains left and sources right
+foreach y $tail_y index {0 1} {
+    place share_tail_$index unit $tail_x $y
+    foreach sign {1 -1} {
+        set gy [expr {$y + $sign * 0.72}]
+        rect m1 [expr {$tail_x - 0.35}] [expr {$gy - 0.15}] [expr {$tail_x + 0.35}] [expr {$gy + 0.15}]
+        rect via1 [expr {$tail_x - 0.13}] [expr {$gy - 0.13}] [expr {$tail_x + 0.13}] [expr {$gy + 0.13}]
+    }
+    rect m1 [expr {$tail_x - 20.19 - 1.2}] [expr {$y - 0.2}] [expr {$tail_x - 20.06}] [expr {$y + 0.2}]
+    via 1 [expr {$tail_x - 21.2}] $y
+    rect m1 [expr {$tail_x + 20.06}] [expr {$y - 0.2}] $share_right [expr {$y + 0.2}]
+}
+rect m2 [expr {$tail_x - 0.3}] [expr {[lindex $tail_y 0] - 0.9}] [expr {$tail_x + 0.3}] [expr {$line_gate_a + 0.2}]
+via 2 $tail_x $line_gate_a
+set ntail_riser [expr {$tail_x - 21.2}]
+wire m2 $ntail_riser [lindex $tail_y 0] $ntail_riser $line_ntail 0.3
+via 2 $ntail_riser $line_ntail
+
+# place the input pair as a b b a, sources down, drains up
+# Pair a takes vgate on its lower gate contact and pair b vshare on its upper one, so that
+# the two gate lines never cross.
+foreach x $pair_x net $pair_net index {0 1 2 3} {
+    place share_pair_$index share_pair $x $pair_y
+    set source [expr {$x - 1.19}]
+    set drain [expr {$x + 1.19}]
+    via 1 $source $pair_y
+    wire m2 $source $line_ntail $source $pair_y 0.26
+    via 2 $source $line_ntail
+    via 1 $drain $pair_y
+    set drain_line [expr {$net eq "a" ? $line_npa : $line_npb}]
+    wire m2 $drain $pair_y $drain $drain_line 0.26
+    via 2 $drain $drain_line
+    if {$net eq "a"} {
+        set gy [expr {$pair_y - 1.22}]
+        rect m1 [expr {$x - 0.35}] [expr {$line_gate_a - 0.2}] [expr {$x + 0.35}] [expr {$gy + 0.08}]
+        via 1 $x $line_gate_a
+        via 2 $x $line_gate_a
+    } else {
+        set gy [expr {$pair_y + 1.22}]
+        rect m1 [expr {$x - 0.35}] [expr {$gy - 0.08}] [expr {$x + 0.35}] [expr {$line_vshare + 0.2}]
+        via 1 $x $line_vshare
+        via 2 $x $line_vshare
+    }
+}
+
+# place the cascodes, sources down to the pair and gates up to vcasc
+foreach x $share_casc_x index {0 1} line [list $line_npa $line_npb] {
+    place share_casc_$index share_casc $x $casc_y
+    set source [expr {$x - 0.69}]
+    via 1 $source $casc_y
+    wire m2 $source $line $source $casc_y 0.26
+    via 2 $source $line
+    via 1 [expr {$x + 0.69}] $casc_y
+    set gy [expr {$casc_y + 2.22}]
+    rect m1 [expr {$x - 0.35}] [expr {$gy - 0.08}] [expr {$x + 0.35}] [expr {$gy + 0.6}]
+    via 1 $x [expr {$gy + 0.4}]
+    wire m2 $x [expr {$gy + 0.4}] $x $line_vcasc 0.26
+    via 2 $x $line_vcasc
+}
+set nload_x [expr {[lindex $share_casc_x 0] + 0.69}]
+set vpass_x [expr {[lindex $share_casc_x 1] + 0.69}]
+wire m2 $nload_x $casc_y $nload_x $line_nload 0.26
+via 2 $nload_x $line_nload
+wire m2 $vpass_x $casc_y $vpass_x $line_vpass 0.26
+via 2 $vpass_x $line_vpass
+
+# place the pass device, source on vshare, drain up to the copy
+place share_pass share_pair $pass_x $casc_y
+set source [expr {$pass_x - 1.19}]
+set drain [expr {$pass_x + 1.19}]
+via 1 $source $casc_y
+wire m2 $source $line_vshare $source $casc_y 0.26
+via 2 $source $line_vshare
+set pass_drain $drain
+via 1 $drain $casc_y
+wire m2 $drain $casc_y $drain $line_ncopy 0.26
+via 2 $drain $line_ncopy
+set gy [expr {$casc_y + 1.22}]
+rect m1 [expr {$pass_x - 0.35}] [expr {$gy - 0.08}] [expr {$pass_x + 0.35}] [expr {$gy + 0.6}]
+via 1 $pass_x [expr {$gy + 0.4}]
+wire m2 $pass_x [expr {$gy + 0.4}] $pass_x $line_vpass 0.26
+via 2 $pass_x $line_vpass
+
+# take vshare from the last strip to the pair and the pass device
+wire m2 $vshare_x $strip_bottom $vshare_x $line_vshare 0.36
+via 2 $vshare_x $line_vshare
+
+# place the PMOS loads and the copy, sources right on VDD
+# Row 0 holds load a, a copy diode finger and load b, row 1 the other two diode fingers about
+# the copy output, so that the 3 : 1 copy shares one centroid column.
+set copy_role {{nload ncopy vpass} {ncopy IREF ncopy}}
+set gate_role {{nload ncopy nload} {ncopy ncopy ncopy}}
+foreach y $copy_rows row {0 1} {
+    foreach x $copy_x column {0 1 2} {
+        place share_p_${row}_$column mirror_p $x $y
+        set drain [expr {$x - 5.19}]
+        set source [expr {$x + 5.19}]
+        via 1 $source $y
+        via 1 $drain $y
+        set gate_net [lindex $gate_role $row $column]
+        set gate_via [expr {$row == 0 ? $line_nload : $line_ncopy}]
+        rect m1 [expr {$x - 0.35}] [expr {$gate_via - 0.2}] [expr {$x + 0.35}] [expr {$y - 0.64}]
+        via 1 $x $gate_via
+        if {$gate_net eq "nload" || $row == 1} {
+            via 2 $x $gate_via
+        } else {
+            wire m2 $x $gate_via $x $line_ncopy 0.26
+            via 2 $x $line_ncopy
+        }
+        set drain_net [lindex $copy_role $row $column]
+        switch $drain_net {
+            nload { set line $line_nload }
+            vpass { set line $line_vpass }
+            ncopy { set line $line_ncopy }
+            IREF { set line $line_copy_out }
+        }
+        wire m2 $drain $y $drain $line 0.26
+        via 2 $drain $line
+    }
+}
+
+# draw the copy well, its tie and the VDD risers
+set well_top [expr {[lindex $copy_rows 1] + 4.3}]
+rect nwell 237.0 [expr {[lindex $copy_rows 0] - 1.7}] 277.5 $well_top
+set tie_y [expr {$well_top - 0.95}]
+ntap 238.0 [expr {$tie_y - 0.25}] 276.5 [expr {$tie_y + 0.25}]
+rect m1 276.5 [expr {$tie_y - 0.25}] 281.0 [expr {$tie_y + 0.25}]
+foreach x $copy_x {
+    set source [expr {$x + 5.19}]
+    wire m2 $source [lindex $copy_rows 0] $source $tie_y 0.26
+    via 1 $source $tie_y
+}
+set vdd_riser 280.5
+stack 1 4 $vdd_riser $tie_y
+wire m4 $vdd_riser $tie_y $vdd_riser $vdd_rail 1.0
+wire m4 $vdd_trunk $vdd_rail $vdd_riser $vdd_rail 1.0
+
+# draw the share lines
+wire m3 $ntail_riser $line_ntail [expr {[lindex $pair_x 3] - 1.19}] $line_ntail 0.4
+wire m3 [lindex $pair_x 0] $line_gate_a $tail_x $line_gate_a 0.4
+wire m3 $vshare_x $line_vshare [lindex $pair_x 2] $line_vshare 0.4
+wire m3 [expr {[lindex $pair_x 0] + 1.19}] $line_npa [expr {[lindex $pair_x 3] + 1.19}] $line_npa 0.4
+wire m3 [expr {[lindex $pair_x 1] + 1.19}] $line_npb [expr {[lindex $share_casc_x 1] - 0.69}] $line_npb 0.4
+wire m3 $pass_x $line_vpass [expr {[lindex $copy_x 2] - 5.19}] $line_vpass 0.4
+wire m3 [expr {[lindex $copy_x 0] - 5.19}] $line_nload [lindex $copy_x 2] $line_nload 0.4
+wire m3 $pass_drain $line_ncopy [lindex $copy_x 2] $line_ncopy 0.4
+wire m3 $vcasc_trunk $line_vcasc [lindex $share_casc_x 1] $line_vcasc 0.4
+wire m3 [lindex $pedestal_x 1] $line_vgate 256.0 $line_vgate 0.5
+wire m2 256.0 $line_gate_a 256.0 $line_vgate 0.26
+via 2 256.0 $line_gate_a
+via 2 256.0 $line_vgate
+
+# take the copy output round to IREF below the block
+set iref_riser 282.0
+set copy_out [expr {[lindex $copy_x 1] - 5.19}]
+wire m3 $copy_out $line_copy_out $iref_riser $line_copy_out 0.4
+stack 3 4 $iref_riser $line_copy_out
+wire m4 $iref_riser $line_iref_low $iref_riser $line_copy_out 0.4
+stack 3 4 $iref_riser $line_iref_low
+wire m3 [expr {$res_x - 17.28}] $line_iref_low $iref_riser $line_iref_low 0.4
+wire m2 [expr {$res_x - 17.28}] [expr {$line_iref_low - 0.2}] [expr {$res_x - 17.28}] 0.2 0.3
+via 2 [expr {$res_x - 17.28}] $line_iref_low
+
+# place the loop capacitor over the copy, top plate down to vpass
+set share_cap_x 258.0
+set share_cap_y 75.0
+place share_cap filter_cap $share_cap_x $share_cap_y
+rect m6 [expr {$share_cap_x - 1.0}] [expr {$line_vpass - 1.0}] [expr {$share_cap_x + 1.0}] [expr {$share_cap_y - 5.0}]
+rect m5 [expr {$share_cap_x - 0.7}] [expr {$line_vpass - 0.7}] [expr {$share_cap_x + 0.7}] [expr {$line_vpass + 0.7}]
+rect via5 [expr {$share_cap_x - 0.5}] [expr {$line_vpass - 0.5}] [expr {$share_cap_x + 0.5}] [expr {$line_vpass + 0.5}]
+via 3 $share_cap_x $line_vpass
+via 4 $share_cap_x $line_vpass
+set plate_x 268.0
+rect m5 [expr {$plate_x - 0.7}] 0.6 [expr {$plate_x + 0.7}] [expr {$share_cap_y - 13.0}]
+stack 1 5 $plate_x 1.25
+
 # flatten and drop the generator labels
 puts "flattening"
 select top cell
@@ -720,12 +960,16 @@ top = layout.top_cell()
 def region(layer):
     return db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
 body = region(128)
+rhigh = db.Region()
+for shape in body.each():
+    if max(shape.bbox().width(), shape.bbox().height()) < 100 / layout.dbu:
+        rhigh.insert(shape)
 psd = region(14).interacting(body)
 extblock = (psd + region(28).interacting(body)).merged()
-top.shapes(layout.layer(7, 0)).insert(psd)
+top.shapes(layout.layer(7, 0)).insert(region(14).interacting(rhigh))
 top.shapes(layout.layer(111, 0)).insert(extblock)
 layout.write(sys.argv[2])
-print(f"added nSD and EXTBlock over {body.count()} rhigh bodies")
+print(f"added EXTBlock over {body.count()} resistor bodies and nSD over {rhigh.count()} rhigh bodies")
 }
 puts [exec python3 -c $marker_script $out_dir/tdac_magic.gds $out_dir/tdac.gds]
 quit -noprompt
