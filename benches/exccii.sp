@@ -1,10 +1,11 @@
 Inspilo exccii block: Rx of x1 and x2, the complex gain of every z copy and each z output at 1 MHz
-xcore VDD 0 Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET exccii
+xcore VDD 0 Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET VCN exccii
 vsup VDD 0 dc {vdd}
 .param code=16 drive1=1 drive2=0 drivez=0
 
-* y on the mid-rail, as vmid sets it
+* y and the cascode gate on the mid-rail divider, as vmid sets them
 vy Y 0 dc {0.45*vdd}
+vcn VCN 0 dc {0.85*vdd}
 
 * ISET as the tdac sinks it, PTAT through a resistor's linear temperature coefficient
 iptat 0 ptat dc 1m

@@ -1,5 +1,5 @@
 Inspilo vmid block: mid-rail level, Thevenin resistance and supply rejection
-xmid VDD 0 VMID vmid
+xmid VDD 0 VMID TAP vmid
 vsup VDD 0 dc {vdd} ac 1
 itest 0 VMID dc 0
 * exccii's Y input loads VMID only with its wells and gate leakage, so a test current stands in

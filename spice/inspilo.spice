@@ -3,7 +3,7 @@
 .subckt inspilo VDD VSS IIN LPO BPO IREF D0 D1 D2 D3 D4
 
 * core: node A holds x1, z1- and z2-, node B (IIN) holds x2 and z1+
-xcore VDD VSS vmid nodea IIN IIN nodea lpin bpin nodea iset exccii
+xcore VDD VSS vmid nodea IIN IIN nodea lpin bpin nodea iset vcasc exccii
 
 * trim DAC and output pedestals (6 uA on LPO, 4 uA on BPO)
 xdac VDD VSS IREF D0 D1 D2 D3 D4 iset lpin bpin tdac
@@ -11,8 +11,8 @@ xdac VDD VSS IREF D0 D1 D2 D3 D4 iset lpin bpin tdac
 * filter capacitors: C1 on node A, C2 on node B
 xcap nodea IIN VSS cfilt
 
-* y mid-rail
-xmid VDD VSS vmid vmid
+* y mid-rail, and the follower cascode gate from its upper tap
+xmid VDD VSS vmid vcasc vmid
 
 * output stages
 xlpo VDD VSS lpin LPO iout

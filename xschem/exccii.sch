@@ -17,12 +17,21 @@ C {iopin.sym} -600 -290 0 0 {name=p8 lab=Z1L}
 C {iopin.sym} -600 -260 0 0 {name=p9 lab=Z2P}
 C {iopin.sym} -600 -230 0 0 {name=p10 lab=Z2N}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=ISET}
+C {iopin.sym} -600 -170 0 0 {name=p12 lab=VCN}
 
+T {ISET gate filter} 2300 -120 0 0 0.4 0.4 {}
+T {The receiver's mirror gates take ISET through a low-pass to VDD, because the ISET line follows VDD and its capacitance to VSS turns a supply tone into a bias tone; 544 kOhm and 1.0 pF put the pole near 290 kHz} 2300 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2340 100 0 0 {name=RF w=0.5e-6 l=200e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2340 70 0 1 {name=lRF_p lab=ISET}
+C {lab_pin.sym} 2340 130 0 1 {name=lRF_m lab=iset_f}
+C {sg13g2_pr/cap_cmim.sym} 2600 100 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 70 0 1 {name=lCF_top lab=iset_f}
+C {lab_pin.sym} 2600 130 0 1 {name=lCF_bottom lab=VDD}
 T {cascode biases, fed ISET/8 so that every main device keeps its vdsat margin as ISET moves} 0 -120 0 0 0.4 0.4 {}
 T {ISET/8 from the receiver line} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPBN l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMPBN_s lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=lMPBN_g lab=ISET}
+C {lab_pin.sym} -20 0 0 0 {name=lMPBN_g lab=iset_f}
 C {lab_pin.sym} 20 30 0 1 {name=lMPBN_d lab=vbn}
 C {lab_pin.sym} 20 0 0 1 {name=lMPBN_b lab=VDD}
 T {replica of the nmos line cascodes at their current density} 340 -60 0 0 0.2 0.2 {}
@@ -78,7 +87,7 @@ C {lab_pin.sym} 320 450 0 1 {name=lMPSC_b lab=VDD}
 T {one unit, ISET/2} 640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 450 0 0 {name=MPB1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=lMPB1_s lab=VDD}
-C {lab_pin.sym} 580 450 0 0 {name=lMPB1_g lab=ISET}
+C {lab_pin.sym} 580 450 0 0 {name=lMPB1_g lab=iset_f}
 C {lab_pin.sym} 620 480 0 1 {name=lMPB1_d lab=nbias_p}
 C {lab_pin.sym} 620 450 0 1 {name=lMPB1_b lab=VDD}
 T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 940 390 0 0 0.2 0.2 {}
@@ -101,21 +110,36 @@ C {lab_pin.sym} 1520 480 0 1 {name=lMNB1_s lab=VSS}
 C {lab_pin.sym} 1520 450 0 1 {name=lMNB1_b lab=VSS}
 
 T {followers, x1 to x2 is 13 to 16 units for Q = 1 with the photodiode and the loop delay} 0 710 0 0 0.4 0.4 {}
-T {sensing lines, LV cascode diodes at 0.3 V overdrive, L=1u trades speed for a 2 % copy mismatch} 0 760 0 0 0.4 0.4 {}
+T {sensing lines, cascoded diodes at 0.10 to 0.13 V overdrive (0.08 to 0.10 V at ss_cold), L=1u trades speed for a 2 % copy mismatch} 0 760 0 0 0.4 0.4 {}
 T {input branch} 1080 840 0 0 0.4 0.4 {}
 T {ISET/2 into N1} 1240 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 980 0 0 {name=MPI l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1100 0 0 {name=MPIC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M1: 7 units of 5u/2u, each drawn as two halves, L=2u keeps DIBL off the loop} 1240 1230 0 0 0.2 0.2 {}
+T {drain cascodes on VCN, 1u of width per follower unit at L=0.5u, so all three sit at one current density and M1 to M3 share one VDS at every supply} 1240 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1170 0 0 {name=MC1 l=0.5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 0 {name=lMC1_g lab=VCN}
+C {lab_pin.sym} 1160 1170 0 1 {name=lMC1_b lab=VSS}
+C {lab_wire.sym} 1160 1205 0 0 {name=ln1d lab=n1d}
+T {takes M2's drain off the x1 pmos line} 400 1160 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1170 0 1 {name=MC2 l=0.5u w=13u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=lMC2_g lab=VCN}
+C {lab_pin.sym} 480 1170 0 0 {name=lMC2_b lab=VSS}
+C {lab_wire.sym} 480 1205 0 0 {name=ld2 lab=d2}
+T {takes M3's drain off the x2 pmos line} 1880 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1170 0 0 {name=MC3 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 1170 0 0 {name=lMC3_g lab=VCN}
+C {lab_pin.sym} 1800 1170 0 1 {name=lMC3_b lab=VSS}
+C {lab_wire.sym} 1800 1205 0 0 {name=ld3 lab=d3}
+T {M1: 7 units of 5u/2u, each drawn as two halves, L=2u keeps DIBL off the loop, gms UT / I 0.74 (0.71 at ss_cold)} 1240 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1240 0 0 {name=M1 l=2u w=35u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, k matched to the NMOS side} 1240 1350 0 0 0.2 0.2 {}
+T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, k matched to the NMOS side, gms UT / I 0.78} 1240 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1360 0 0 {name=M4 l=0.5u w=21u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1500 0 0 {name=MNIC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {ISET/2 sink from N4} 1240 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1620 0 0 {name=MNI l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M2: 13 units, 0.93 ISET at IC 0.15} 400 1230 0 1 0.2 0.2 {}
+T {M2: 13 units, 0.93 ISET, moderate inversion at gms UT / I 0.74} 400 1230 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1240 0 1 {name=M2 l=2u w=65u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M5: 13 units, well on Y} 400 1350 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1360 0 1 {name=M5 l=0.5u w=39u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -123,13 +147,13 @@ T {M3: 16 units} 1880 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1240 0 0 {name=M3 l=2u w=80u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M6: 16 units, well on Y} 1880 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1360 0 0 {name=M6 l=0.5u w=48u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {x1 pmos line, 2 x 4u/1u at 0.3 V overdrive} 400 970 0 1 0.2 0.2 {}
+T {x1 pmos line, 2 x 4u/1u at 0.11 V overdrive} 400 970 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 980 0 1 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 400 1090 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1100 0 1 {name=MP1C l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 400 1490 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 1 {name=MN1C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {x1 nmos line, 2 x 2u/1u at 0.3 V overdrive} 400 1610 0 1 0.2 0.2 {}
+T {x1 nmos line, 2 x 2u/1u at 0.10 V overdrive} 400 1610 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1620 0 1 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {x2 pmos line, as x1} 1880 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 980 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -139,7 +163,7 @@ T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1880 1490 0 0 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1500 0 0 {name=MN2C l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {x2 nmos line, as x1} 1880 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1620 0 0 {name=MN2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 980 0 0 {name=lMPI_g lab=ISET}
+C {lab_pin.sym} 1120 980 0 0 {name=lMPI_g lab=iset_f}
 C {lab_pin.sym} 1160 980 0 1 {name=lMPI_b lab=VDD}
 C {lab_pin.sym} 1120 1100 0 0 {name=lMPIC_g lab=vbp}
 C {lab_pin.sym} 1160 1100 0 1 {name=lMPIC_b lab=VDD}
@@ -176,9 +200,9 @@ C {lab_pin.sym} 1220 1300 0 1 {name=lY lab=Y}
 C {lab_wire.sym} 1800 1040 0 0 {name=lsp2_s lab=sp2_s}
 C {lab_wire.sym} 1800 1560 0 0 {name=lsn2_s lab=sn2_s}
 C {lab_pin.sym} 1860 1300 0 1 {name=lX2 lab=X2}
-C {lab_wire.sym} 480 1200 0 0 {name=lsp1 lab=sp1}
+C {lab_wire.sym} 480 1135 0 0 {name=lsp1 lab=sp1}
 C {lab_wire.sym} 480 1450 0 0 {name=lsn1 lab=sn1}
-C {lab_wire.sym} 1800 1200 0 0 {name=lsp2 lab=sp2}
+C {lab_wire.sym} 1800 1135 0 0 {name=lsp2 lab=sp2}
 C {lab_wire.sym} 1800 1450 0 0 {name=lsn2 lab=sn2}
 C {lab_wire.sym} 1340 1180 0 0 {name=ln1 lab=n1}
 C {lab_wire.sym} 1340 1420 0 0 {name=ln4 lab=n4}
@@ -191,7 +215,7 @@ N 1160 1700 1800 1700 {}
 N 480 900 480 950 {}
 N 480 1010 480 1070 {}
 N 480 1130 480 1140 {}
-N 480 1140 480 1210 {}
+N 480 1200 480 1210 {}
 N 480 1270 480 1300 {}
 N 480 1300 480 1330 {}
 N 480 1390 480 1460 {}
@@ -201,8 +225,10 @@ N 480 1650 480 1700 {}
 N 480 1300 420 1300 {}
 N 1160 900 1160 950 {}
 N 1160 1010 1160 1070 {}
-N 1160 1130 1160 1180 {}
-N 1160 1180 1160 1210 {}
+N 1160 1130 1160 1140 {}
+N 1160 1140 1200 1140 {}
+N 1200 1140 1200 1180 {}
+N 1160 1200 1160 1210 {}
 N 1160 1270 1160 1300 {}
 N 1160 1300 1160 1330 {}
 N 1160 1390 1160 1420 {}
@@ -213,7 +239,7 @@ N 1160 1300 1220 1300 {}
 N 1800 900 1800 950 {}
 N 1800 1010 1800 1070 {}
 N 1800 1130 1800 1140 {}
-N 1800 1140 1800 1210 {}
+N 1800 1200 1800 1210 {}
 N 1800 1270 1800 1300 {}
 N 1800 1300 1800 1330 {}
 N 1800 1390 1800 1460 {}
@@ -236,8 +262,8 @@ N 1700 1460 1800 1460 {}
 N 520 1240 1100 1240 {}
 N 1100 1240 1120 1240 {}
 N 1100 1240 1100 1180 {}
-N 1100 1180 1160 1180 {}
-N 1160 1180 1740 1180 {}
+N 1100 1180 1200 1180 {}
+N 1200 1180 1740 1180 {}
 N 1740 1180 1740 1240 {}
 N 1740 1240 1760 1240 {}
 N 520 1360 1100 1360 {}

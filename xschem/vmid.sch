@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=VMID}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=TAP}
 T {Divider of 20 equal rhigh segments of 66 kOhm (1.32 MOhm, 2.5 uA at 3.3 V).
 VMID = VDD x 9 / 20, because the NMOS diode M1 above Y carries body effect and needs
 the wider share of the supply. To move the ratio, move segments between RL and the
