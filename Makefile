@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := cfilt exccii tdac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout model extracted model-records datasheet schematic-png junctions demo drift crossings test test-trim signoff schematics clean
+.PHONY: all setup netlists layout model extracted model-records datasheet schematic-png junctions demo drift inversion crossings test test-trim signoff schematics clean
 
 all: netlists
 
@@ -81,6 +81,10 @@ demo: setup netlists
 # f0 of the 27 C code at -40, 27 and 85 C, on the extracted core
 drift: setup extracted
 	$(PYTHON) scripts/drift.py
+
+# inversion level of the exccii followers and sensing lines, into doc/inversion.md
+inversion: netlists
+	$(PYTHON) scripts/inversion.py
 
 # block benches at the crossings, outside CI, into doc/crossings.md
 crossings: setup netlists layout
