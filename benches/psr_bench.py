@@ -86,7 +86,9 @@ def main():
     log(f"psr bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
     try:
         # whole macro, at the code nearest 1.00 MHz
-        output = model_runs.ngspice(RUN, "psr_macro", deck())
+        # A deck that finds no operating point from zero is run again with the slow fallback,
+        # as one mismatch sample of the extracted core needed.
+        output = model_runs.simulate(RUN, "psr_macro", deck(), log)
         code = int(figure(output, "code", "psr_macro"))
         whole = figure(output, "iin_peak_na", "psr_macro")
         print(f"code = {code}")
@@ -99,7 +101,7 @@ def main():
         for block in BLOCKS:
             top = RUN / f"inspilo_{block}_toned.spice"
             top.write_text(split_top(text, block))
-            output = model_runs.ngspice(RUN, f"psr_{block}", deck(top, code))
+            output = model_runs.simulate(RUN, f"psr_{block}", deck(top, code), log)
             shares[block] = figure(output, "iin_peak_na", f"psr_{block}")
             print(f"iin_{block}_na = {shares[block]:.3f}")
         print(f"iin_block_sum_na = {sum(shares.values()):.3f}")

@@ -98,7 +98,7 @@ def judge(code, seed, at):
         f0, q, _ = response(code, dc, seed, at)
         log(f"  {at[0]:+g} C, {at[1]:g} V, {dc * 1e6:+.1f} uA DC: f0 {f0 / 1e3:.2f} kHz, Q {q:.4f}")
         points.append((f0, q))
-    return points
+    return points, seed
 
 
 def corner_at():
@@ -126,19 +126,25 @@ def main():
 
         # judge the trimmed code at the corner's own temperature and supply
         judged = {own: judge(result.code, seed, own)}
-        for f0, q in judged[own]:
+        for f0, q in judged[own][0]:
             print(f"f0_khz = {f0 / 1e3:.2f}")
             print(f"q = {q:.4f}")
 
         # the same code over the field, AC sweeps only; the mismatch samples judge the corner alone
         if sample:
             return 0
-        for temp in FIELD_TEMPS:
-            for vdd in FIELD_VDDS:
+        # Each point starts from a neighbour that differs in temperature or supply alone, because
+        # a start from 27 C and 3.3 V fell back to the slow transient operating point at -40 C, 3.6 V.
+        for temp in sorted(FIELD_TEMPS, key=lambda value: abs(value - TRIM_AT[0])):
+            for vdd in sorted(FIELD_VDDS, key=lambda value: abs(value - TRIM_AT[1])):
                 at = (temp, vdd)
+                if at == TRIM_AT:
+                    start = seed
+                else:
+                    start = judged[(temp, TRIM_AT[1])][1] if vdd != TRIM_AT[1] else judged[TRIM_AT][1]
                 if at not in judged:
-                    judged[at] = judge(result.code, seed, at)
-                for f0, q in judged[at]:
+                    judged[at] = judge(result.code, start, at)
+                for f0, q in judged[at][0]:
                     print(f"f0_field_khz = {f0 / 1e3:.2f}")
                     print(f"q_field = {q:.4f}")
     except (trim.TrimError, model_runs.RunError, nodesets.NodesetError) as error:

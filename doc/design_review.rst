@@ -341,3 +341,127 @@ that work began.
      - minor
      - The rows use measured figures.
      - range, thd and trim at all corners
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read again as a transceiver team would use it: a part trimmed once on
+the tester at 27 C and 3.3 V, then run at every temperature and supply. The findings and the
+fixes that the design now carries are below, with the review of the revised plan (P1 to P5)
+after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The code trimmed at 27 C leaves the 3 % window in the cold: 962.6 kHz at ss, -40 C,
+       3.0 V, because Rx rises 2.8 to 3.4 % at the same PTAT ISET.
+     - serious
+     - The trim bench trims at 27 C and 3.3 V and judges at the corner and over -40 to 85 C
+       and 3.0 to 3.6 V. The DAC adds a share of ISET made from the IREF diode's VGS over rppd
+       by a loop of its own ({F_D1}).
+     - trim at all (f0_trimmed, f0_field), tdac_loop and tdac_startup in the tdac configuration
+   * - D2
+     - f0 follows the supply by 1.2 to 1.6 % either way, because the followers' VDS moves with
+       the supply while their diodes' does not.
+     - serious
+     - M1, M2 and M3 are cascoded at one current density from the mid-rail tap, so the NMOS
+       followers share one VDS at every supply. The PMOS half stays, and the aim of +-0.4 % is
+       missed ({F_D2}, ``doc/failures/follower-supply-term.md``).
+     - trim at all (f0_field at 3.0 and 3.6 V), margin and margin_crossings
+   * - D3
+     - Supply rejection met 50 nA only because two paths inside exccii cancelled.
+     - serious
+     - The cascodes take the follower drains off the sensing lines, the ISET receiver's mirror
+       gates are filtered to VDD, and vmid has a second RC section ({F_D3}).
+     - psr at all with each block's supply alone, psr_mismatch
+   * - D4
+     - The bench's IREF source was a 50 MOhm shunt to VSS that takes 1.6 to 2.2 % of IREF.
+     - serious
+     - The benches feed IREF as the datasheet gives it: a PTAT source with 1 GOhm to its own
+       quiet rail (``benches/iref.sp``).
+     - trim at all, ``make drift``
+   * - D5
+     - Followers and sensing lines were not at the inversion their comments gave.
+     - serious
+     - ``make inversion`` prints gm UT / I, gms UT / I and the overdrive of every follower,
+       cascode and sensing-line device at tt and ss_cold (``doc/inversion.md``), and the
+       schematic's comments give those figures. The sizes stay, because noise, q_trimmed_mismatch
+       and margin hold at them.
+     - noise, q_trimmed_mismatch, margin
+   * - D6
+     - cfilt's node A trunk ran off the VSS sheet, 48.2 fF to substrate against 7.1 fF for node B.
+     - serious
+     - Both trunks run over the sheet with a VSS line between them and a guard outside, pins on
+       the edge facing exccii (``doc/failures/cfilt-trunk-off-sheet.md``).
+     - cfilt configuration (LVS, pex, c_ratio), psr
+   * - D7
+     - exccii's pins for one node lay 108 um apart.
+     - serious
+     - The X and Z pins of each node sit together on the west edge, the output copies behind a
+       VSS line.
+     - exccii configuration (LVS)
+   * - D8
+     - Nothing shielded the followers, x buses and sensing lines from fill and straps.
+     - serious
+     - A VSS Metal4 plate over them and nofill markers over the block.
+     - exccii configuration (pex), psr
+   * - D9
+     - The follower edge rows held unequal shares next to the well edges.
+     - serious
+     - A dummy row outside each outer follower row.
+     - exccii configuration (LVS, rx_ratio)
+   * - D10
+     - Sense-mirror diodes sat at the diffusion ends with no dummies.
+     - serious
+     - Dummy fingers at both ends of each row, the diode in the middle, MZ2PP in the shared
+       diffusion.
+     - exccii configuration (LVS), q_trimmed_mismatch
+   * - D11
+     - An inverted LPO channel on the tester scrapped a good part (exit 4).
+     - serious
+     - Readings half a turn from any code's reach exit 3 and name the suspected channel. The
+       record format is written in the README and the datasheet.
+     - ``tests/test_trim.py``
+   * - D12
+     - No model card a chip team can drop in, and no pin levels or compliance.
+     - serious
+     - Not built yet: the fitted cards, the wrapper and the integration section come with the
+       whole macro drawn.
+     - model bench (model_f0)
+   * - P1
+     - A resistor across the IREF diode takes its current from IREF, so ISET falls 3.5 % in
+       the cold and the drift doubles.
+     - serious
+     - The VGS is forced across rppd by a loop and its current added to ISET by its own sink,
+       with start-up, stability and supply-ripple rows.
+     - tdac configuration (share rows), trim at all, startup
+   * - P2
+     - 10 nA for exccii's supply share allows 16 fF on the sensing lines, and M3's drain alone
+       is about 30 fF.
+     - serious
+     - NMOS cascodes on the follower drains, gate from the mid-rail tap, proven on the margin
+       row at ss_cold and 3.0 V. The drift is corrected by the ISET share, not wider followers.
+     - psr with each block's supply alone, margin, margin_crossings
+   * - P3
+     - vmid's single pole left 11 to 14 nA at ff_hot.
+     - serious
+     - A second RC section on five more cap_cmim units, Thevenin resistance unchanged
+       (``doc/failures/vmid-supply-rejection.md``).
+     - psr at ff_hot, startup_vmid
+   * - P4
+     - Power-down switched no resistor chain.
+     - serious
+     - Not built yet: power-down comes next, with a PD switch in every chain.
+     - idd_pd, when built
+   * - P5
+     - Power-down left IIN, node A, VMID and IREF undefined.
+     - serious
+     - Not built yet: PD switches tie IIN, node A and VMID, and a PD path takes IREF.
+     - pd_iin and wake, when built

@@ -20,7 +20,7 @@ and the conveyor's bias follow IREF, so f0 and the outputs track your PTAT refer
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V analog supply |
 | IIN | input | photodiode anode; pilot current with at most 1 uA of residual DC |
-| IREF | input | 1.00 uA at 27 C, proportional to absolute temperature, sunk into a diode near 0.8 V |
+| IREF | input | 1.00 uA at 27 C, proportional to absolute temperature, sunk into a diode at 0.76 to 0.89 V |
 | D0 to D4 | input | trim code, static 3.3 V CMOS levels, D4 the MSB |
 | BPO | output | band-pass current on a 4 uA pedestal, into the next stage (10 kOhm in the benches) |
 | LPO | output | low-pass current on a 6 uA pedestal, read by the production trim |
@@ -34,6 +34,23 @@ and the conveyor's bias follow IREF, so f0 and the outputs track your PTAT refer
 | input | photodiode of 2 pF and 10 MOhm, 2 uA peak pilot, residual DC within +-1 uA |
 | reference | 1.00 uA PTAT at IREF |
 | loads | BPO and LPO into 10 kOhm, the tester's LPO input 1 kOhm with 2 pF |
+
+## Reference input
+
+IREF sinks the reference into an NMOS diode in the DAC, which sits at 0.823 V at tt, 0.887 V at
+ss_cold and 0.757 V at ff_hot (tdac bench, extracted DAC). Your reference must meet the following.
+
+| parameter | value |
+|---|---|
+| current | 1.00 uA at 27 C, proportional to absolute temperature |
+| compliance | 0.7 to 0.9 V at the pin |
+| output resistance | at least 1 GOhm |
+| shunt return | the reference's own quiet rail, never VSS or VDD |
+| capacitance at the pin | at most 1 pF besides the macro's own |
+
+A shunt of 50 MOhm to VSS takes 1.64 % of IREF at 27 C and 2.15 % at -40 C, with a temperature law
+of its own, and moves the trimmed f0 by the same amount. The testbenches feed IREF as written here
+(`benches/iref.sp`): a PTAT source from a quiet 3.3 V rail with 1 GOhm and 1 pF.
 
 ## Production trim
 
