@@ -17,6 +17,7 @@ Rx1 of the exccii schematic at code 16 (block bench conditions, Y at 0.45 VDD), 
 | 1, M2 and M3 cascoded, gate fixed at 3.0 V | +1.6 % | +1.0 % | +0.7 % |
 | 2, M1 to M3 cascoded, gate at 0.85 VDD (kept) | -1.8 % | -1.4 % | -1.1 % |
 | 3, M4 to M6 cascoded too, gate at VSS | -0.75 % | -0.9 % | -0.9 % |
+| 4, attempt 2 with M4 to M6 at L = 1 um and twice the width | -1.0 % | -0.6 % | -0.5 % |
 
 ## Attempts
 
@@ -34,6 +35,11 @@ Rx1 of the exccii schematic at code 16 (block bench conditions, Y at 0.45 VDD), 
    table shows the ss figure only, where it fits). A gate below VSS would be needed, and M5's
    drain can't reach M4's drain level either, because the NMOS sensing-line diodes hold it near
    0.8 V. Not kept.
+
+4. The PMOS followers at L = 1 um and twice the width keep their inversion level and halve their
+   DIBL. In the trim bench on the schematic, though, the lag from x1 to the LPO pin rose from
+   5.9 and 6.3 degrees to 6.9 and 7.5 degrees at ss_cold and ff_hot, and the follower arrays
+   would have to be drawn again at four times the area. Not kept.
 
 The aim of +-0.4 % is missed. The best figure, from `signoff sim signoff/inspilo.toml trim
 --schematic` at 27 C, 0 uA, over 3.0 to 3.6 V, is -0.82 / +0.75 % at ss_cold and -0.76 / +0.78 %
