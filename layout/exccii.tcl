@@ -16,8 +16,14 @@ set fn_bus_top -3.7
 set fp_bus_top -2.675
 set fn_outer_y [expr {$fn_bus_top - 4 * $bus_pitch - 1.825}]
 set fp_outer_y [expr {$fp_bus_top - 4 * $bus_pitch - 1.325}]
-set fn_ring_y [expr {1.975 - $fn_outer_y}]
-set fp_ring_y [expr {1.5 - $fp_outer_y}]
+# Each dummy row sits one unit width plus 1.0 um below its outer row, which keeps 0.18 um of
+# poly and metal space to the outer row's gate bar with some margin.
+set fn_unit_w 2.5
+set fp_unit_w 1.5
+set fn_dummy_y [expr {$fn_outer_y - $fn_unit_w - 1.0}]
+set fp_dummy_y [expr {$fp_outer_y - $fp_unit_w - 1.0}]
+set fn_ring_y [expr {1.975 - $fn_dummy_y}]
+set fp_ring_y [expr {1.5 - $fp_dummy_y}]
 set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
 
 # place the sensing line trunks
@@ -323,6 +329,18 @@ proc follower_array {spec} {
         }
     }
 
+    # place a dummy row outside each outer row, every terminal on the ring
+    set count [llength $slots_outer]
+    set g [gate_y $down $dummy_y]
+    twice metal1 [expr {-$ring_x}] [expr {$g - 0.16}] $ring_x [expr {$g + 0.08}]
+    for {set slot -1} {$slot <= $count} {incr slot} {
+        set unit_x [row_x $pitch 0 $slot $count]
+        twice_place $down $unit_x $dummy_y
+        foreach terminal_x [list [expr {$unit_x - $offset}] [expr {$unit_x + $offset}]] {
+            twice metal1 [expr {$terminal_x - 0.13}] [strip_y $down $dummy_y low] [expr {$terminal_x + 0.13}] $g
+        }
+    }
+
     # draw the tap ring
     ring $tap [expr {$x - $ring_x}] [expr {$y - $ring_y}] [expr {$x + $ring_x}] [expr {$y + $ring_y}] 0.5
 
@@ -485,10 +503,10 @@ snap internal
 
 # generate the follower devices
 puts "generating devices"
-device fn_up sg13_hv_nmos {w 2.5 l 2 nf 1 topc 1 botc 0}
-device fn_down sg13_hv_nmos {w 2.5 l 2 nf 1 topc 0 botc 1}
-device fp_up sg13_hv_pmos {w 1.5 l 0.5 nf 1 topc 1 botc 0}
-device fp_down sg13_hv_pmos {w 1.5 l 0.5 nf 1 topc 0 botc 1}
+device fn_up sg13_hv_nmos [list w $fn_unit_w l 2 nf 1 topc 1 botc 0]
+device fn_down sg13_hv_nmos [list w $fn_unit_w l 2 nf 1 topc 0 botc 1]
+device fp_up sg13_hv_pmos [list w $fp_unit_w l 0.5 nf 1 topc 1 botc 0]
+device fp_down sg13_hv_pmos [list w $fp_unit_w l 0.5 nf 1 topc 0 botc 1]
 
 # check the unit counts
 foreach unit {1 2 3} total $follower_units {
@@ -514,14 +532,14 @@ set fp_x $fn_x
 # them, which takes about a fifth off each sensing line's wiring capacitance.
 puts "drawing the NMOS followers"
 set fn [follower_array [dict create x $fn_x y $fn_y up fn_up down fn_down pitch $nmos_pitch \
-    inner_y -1.75 outer_y $fn_outer_y bus_top $fn_bus_top bus_pitch $bus_pitch \
+    inner_y -1.75 outer_y $fn_outer_y dummy_y $fn_dummy_y bus_top $fn_bus_top bus_pitch $bus_pitch \
     buses {X1 sp1 Y sp2 X2} upper {sp1 sp2} drains {bar sp1 sp2} sources {Y X1 X2} \
     tap p ring_x $fn_ring_x ring_y $fn_ring_y]]
 
 # draw the PMOS followers M4 to M6 in the Y well
 puts "drawing the PMOS followers"
 set fp [follower_array [dict create x $fp_x y $fp_y up fp_up down fp_down pitch $pmos_pitch \
-    inner_y -1.2 outer_y $fp_outer_y bus_top $fp_bus_top bus_pitch $bus_pitch \
+    inner_y -1.2 outer_y $fp_outer_y dummy_y $fp_dummy_y bus_top $fp_bus_top bus_pitch $bus_pitch \
     buses {X1 sn1 Y sn2 X2} upper {sn1 sn2} drains {bar sn1 sn2} sources {Y X1 X2} \
     tap n ring_x $fp_ring_x ring_y $fp_ring_y]]
 set fp_well_x [expr {$fp_ring_x + 0.5 + 0.62}]

@@ -248,6 +248,28 @@ N 1160 1420 1740 1420 {}
 N 1740 1420 1740 1360 {}
 N 1740 1360 1760 1360 {}
 
+T {follower dummy rows, one outside each outer row, every terminal on the array's ring net so that none carries current} 0 1830 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=MDN1 l=2u w=50u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=lMDN1_d lab=VSS}
+C {lab_pin.sym} -20 1900 0 0 {name=lMDN1_g lab=VSS}
+C {lab_pin.sym} 20 1930 0 1 {name=lMDN1_s lab=VSS}
+C {lab_pin.sym} 20 1900 0 1 {name=lMDN1_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=MDN2 l=2u w=50u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1870 0 1 {name=lMDN2_d lab=VSS}
+C {lab_pin.sym} 280 1900 0 0 {name=lMDN2_g lab=VSS}
+C {lab_pin.sym} 320 1930 0 1 {name=lMDN2_s lab=VSS}
+C {lab_pin.sym} 320 1900 0 1 {name=lMDN2_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1900 0 0 {name=MDP1 l=0.5u w=30u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 1 {name=lMDP1_d lab=Y}
+C {lab_pin.sym} 580 1900 0 0 {name=lMDP1_g lab=Y}
+C {lab_pin.sym} 620 1930 0 1 {name=lMDP1_s lab=Y}
+C {lab_pin.sym} 620 1900 0 1 {name=lMDP1_b lab=Y}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=MDP2 l=0.5u w=30u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 1 {name=lMDP2_d lab=Y}
+C {lab_pin.sym} 880 1900 0 0 {name=lMDP2_g lab=Y}
+C {lab_pin.sym} 920 1930 0 1 {name=lMDP2_s lab=Y}
+C {lab_pin.sym} 920 1900 0 1 {name=lMDP2_b lab=Y}
+
 T {z1+ into node B, and its copy for LPO: each draws I_x1 from its node} 0 2130 0 0 0.4 0.4 {}
 T {1:1 copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MZ1PP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
