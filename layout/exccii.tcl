@@ -901,6 +901,22 @@ dict set port_at VDD [list metal1 -39.0 [expr {$vdd_rail - 0.3}] -37.0 [expr {$v
 dict set port_at VSS [list metal1 -39.0 [expr {$vss_rail - 0.3}] -37.0 [expr {$vss_rail + 0.3}]]
 dict set port_at ISET [list metal1 [bx 26.0] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]]
 
+# shield the followers, buses and sensing lines with a VSS plate
+# The plate is cut into three bands 0.8 um apart, because Metal4 wider than 30 um needs slits.
+# Each band reaches VSS through stacks on the top strip of the NMOS follower ring.
+puts "drawing the VSS plate"
+set plate_left [expr {$sp2_trunk - 0.5}]
+set plate_right [expr {$gate_trunk + 0.5}]
+set band [expr {($plate_right - $plate_left + 0.8) / 3.0}]
+set ring_top [expr {$fn_y + $fn_ring_y + 0.25}]
+for {set k 0} {$k < 3} {incr k} {
+    set left [expr {$plate_left + $k * $band}]
+    rect metal4 $left [expr {$fp_y - $fp_well_y}] [expr {$left + $band - 0.8}] [expr {$fn_y + $fn_ring_y + 0.5}]
+    foreach dx {-6.0 0.0 6.0} {
+        stack 1 4 [expr {$left + ($band - 0.8) / 2.0 + $dx}] $ring_top
+    }
+}
+
 # flatten into the block
 flatten exccii
 load exccii
@@ -923,6 +939,25 @@ foreach net {VDD VSS Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET} {
 select top cell
 puts "exccii bbox (um): [box values]"
 save exccii
-gds write exccii.gds
+gds write exccii_magic.gds
+
+# add nofill markers over the block
+# Magic reads the kit's Activ marker (1/23) onto its active plane, where it takes the
+# diffusion out of the extraction, so that marker keeps 1 um off every active shape.
+set marker_script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+block = db.Region(top.bbox())
+active = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).sized(round(1.0 / layout.dbu))
+top.shapes(layout.layer(1, 23)).insert(block - active)
+for layer in (5, 8, 10, 30, 50, 67, 126, 134):
+    top.shapes(layout.layer(layer, 23)).insert(block)
+layout.write(sys.argv[2])
+print("added nofill markers on Activ, GatPoly, Metal1 to Metal5 and both top metals")
+}
+puts [exec python3 -c $marker_script exccii_magic.gds exccii.gds]
 puts "wrote build/layout/exccii.mag and build/layout/exccii.gds"
 quit -noprompt
