@@ -30,11 +30,19 @@ set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
 set sp_trunk 4.0
 set sp2_trunk 3.0
 
-# stack the arrays with the cascode gate lines between them
+# stack the arrays with the cascode gate lines and the x lines between them
+# The x lines leave for the west edge on metal3, 0.7 um apart, and the output lines of the
+# same nodes lie 0.9 um above and below them, so every pin of node A and node B is together.
 set fn_y 0.0
-set vbp_y [expr {$fn_y - $fn_ring_y - 1.0}]
+set fn_bottom [expr {$fn_y - $fn_ring_y - 0.5}]
+set vbp_y [expr {$fn_bottom - 0.5}]
 set vbn_y [expr {$vbp_y - 0.7}]
-set fp_y [expr {$fn_y - $fn_ring_y - 0.5 - 1.18 - $fp_well_y}]
+set x_line [dict create X1 [expr {$fn_bottom - 0.6}] Y [expr {$fn_bottom - 1.3}] X2 [expr {$fn_bottom - 2.0}]]
+set fp_y [expr {$fn_bottom - 2.6 - $fp_well_y}]
+set z_line [dict create \
+    Z2N [expr {[dict get $x_line X1] + 1.8}] Z1N [expr {[dict get $x_line X1] + 0.9}] \
+    Z1P [expr {[dict get $x_line X2] - 0.9}] VSS [expr {[dict get $x_line X2] - 1.8}] \
+    Z1L [expr {[dict get $x_line X2] - 2.7}] Z2P [expr {[dict get $x_line X2] - 3.6}]]
 
 proc fail {message} {
     puts stderr "exccii.tcl: $message"
@@ -617,7 +625,6 @@ rect nwell -39.17 [expr {$p_cascode_y + 0.095 - 2.0 - 0.62}] 0.92 [expr {$p_main
 # Each cascode's two drains are joined beside its own row and one strap runs down the column
 # centre, which keeps neighbouring outputs and cross lines 3 um apart instead of 0.34 um.
 puts "drawing the output channel"
-set z_track {Z1L -7.0 Z1P -9.0 Z2P -11.0 Z1N -13.0 Z2N -15.0}
 set left_edge -39.5
 set p_drain_via [expr {[strip_y pm_cascode $p_cascode_y low] + 0.15}]
 set n_drain_via [expr {[strip_y nm_cascode $n_cascode_y high] - 0.15}]
@@ -637,8 +644,8 @@ foreach {net cx} [dict get $sense_p column_x] {
         hwire metal2 $y [expr {$cx - 1.53}] [expr {$cx + 1.53}]
     }
     vwire metal2 $cx $p_join $n_join
-    if {[dict exists $z_track $net]} {
-        set zy [dict get $z_track $net]
+    if {[dict exists $z_line $net]} {
+        set zy [dict get $z_line $net]
         via 2 $cx $zy
         hwire metal3 $zy $left_edge [expr {$cx + 0.15}]
         dict set port_at $net [list metal3 $left_edge [expr {$zy - 0.15}] [expr {$left_edge + 0.6}] [expr {$zy + 0.15}]]
@@ -694,7 +701,18 @@ foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] {
 foreach {net tx} $trunk_x {
     set ys [dict get $trunk_span $net]
     vwire metal3 $tx [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-    dict set port_at $net [list metal3 [expr {$tx - 0.15}] -1.0 [expr {$tx + 0.15}] 1.0]
+}
+
+# run the x lines to the west edge
+# Y and X2 cross the trunks to their left on metal2 and rise to metal3 beyond them.
+foreach {net tx} $trunk_x {
+    set y [dict get $x_line $net]
+    set turn [expr {$trunk_left - 0.6}]
+    via 2 $tx $y
+    hwire metal2 $y $turn $tx
+    via 2 $turn $y
+    hwire metal3 $y $left_edge $turn
+    dict set port_at $net [list metal3 $left_edge [expr {$y - 0.15}] [expr {$left_edge + 0.6}] [expr {$y + 0.15}]]
 }
 
 # tie the PMOS follower well to Y
@@ -898,7 +916,15 @@ vwire metal1 -36.2 [expr {$n_main_y - 1.845}] $vss_rail 0.5
 vwire metal1 [bx 25.6] $vss_rail -7.8 0.5
 hwire metal1 -8.0 [expr {$fn_x + $fn_ring_x + 0.4}] [bx 1.6] 0.4
 dict set port_at VDD [list metal1 -39.0 [expr {$vdd_rail - 0.3}] -37.0 [expr {$vdd_rail + 0.3}]]
-dict set port_at VSS [list metal1 -39.0 [expr {$vss_rail - 0.3}] -37.0 [expr {$vss_rail + 0.3}]]
+
+# run a VSS line between the node pins and the output copies' pins
+set vss_y [dict get $z_line VSS]
+set vss_drop -38.7
+hwire metal3 $vss_y $left_edge [expr {$vss_drop + 0.15}]
+via 2 $vss_drop $vss_y
+vwire metal2 $vss_drop $vss_rail $vss_y
+via 1 $vss_drop $vss_rail
+dict set port_at VSS [list metal3 $left_edge [expr {$vss_y - 0.15}] [expr {$left_edge + 0.6}] [expr {$vss_y + 0.15}]]
 dict set port_at ISET [list metal1 [bx 26.0] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]]
 
 # shield the followers, buses and sensing lines with a VSS plate
