@@ -356,17 +356,21 @@ proc follower_array {spec} {
 }
 
 # pack groups leftwards from a right edge
-proc pack {right keys} {
+proc pack {right groups} {
     global geometry
     set centres {}
     set x $right
-    foreach key [lreverse $keys] {
+    set gap 0.9
+    foreach group [lreverse $groups] {
+        set key [lindex $group 0]
         set l [dict get $geometry($key) l]
         set nf [dict get $geometry($key) nf]
         set half [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
-        set x [expr {$x - $half}]
+        set x [expr {$x - $gap - $half}]
         lappend centres $x
-        set x [expr {$x - $half - 0.9}]
+        set x [expr {$x - $half}]
+        # a joined group shares the diffusion of the one to its left, contacts 0.34 um apart
+        set gap [expr {[lindex $group 5] eq "joined" ? 0.04 : 0.9}]
     }
     return [lreverse $centres]
 }
@@ -374,6 +378,10 @@ proc pack {right keys} {
 # draw a sense block
 # A block holds a main row of mirror groups, a track channel and a cascode row. dir is 1
 # where the main row lies above the channel (PMOS) and -1 where it lies below (NMOS).
+# A group lists its device, the net of each contact, its gate, its lift, its dummy fingers,
+# whether it shares the diffusion of the group to its left, and its cascodes (source, drain
+# and offset from the group centre). Every row has a dummy finger at each end and its diode
+# in the middle, and the 0.9 copies share the diffusion of their mirror.
 proc sense_block {spec} {
     global track_pins geometry
     dict with spec {}
@@ -381,20 +389,22 @@ proc sense_block {spec} {
     set away [expr {$dir > 0 ? "high" : "low"}]
 
     # place the main row and its supply strips
-    set centres [pack $right [lmap group $groups {lindex $group 0}]]
+    set centres [pack $right $groups]
     set bars {}
     set tap_near [expr {$tap_y - $dir * 0.25}]
+    set diffusion [expr {$dir > 0 ? "hvpdiff" : "hvndiff"}]
     foreach group $groups centre $centres {
-        lassign $group key nets gate lift
+        lassign $group key nets gate lift dummies joined
         set y [expr {$main_y + $lift}]
         place $key $centre $y
         set nf [dict get $geometry($key) nf]
+        set half [gate_half $key]
         set g [gate_y $key $y]
-        set left [expr {[finger_x $key $centre 0] - [gate_half $key]}]
-        set last [expr {[finger_x $key $centre [expr {$nf - 1}]] + [gate_half $key]}]
-        dict lappend bars $gate $left $last
+        set active [lmap k [lsearch -all $nets *] {expr {$k < $nf && $k ni $dummies ? $k : [continue]}}]
+        dict lappend bars $gate [expr {[finger_x $key $centre [lindex $active 0]] - $half}] \
+            [expr {[finger_x $key $centre [lindex $active end]] + $half}]
         dict set bar_y $gate $g
-        foreach net $nets k [lrange {0 1 2 3 4 5 6 7 8} 0 $nf] {
+        foreach net $nets k [lsearch -all $nets *] {
             set cx [contact_x $key $centre $k]
             if {$net eq $supply} {
                 vwire metal1 $cx [strip_y $key $y $away] $tap_near 0.26
@@ -404,54 +414,70 @@ proc sense_block {spec} {
                 lappend track_pins($net) [list drop $cx $via_y]
             }
         }
+
+        # tie each dummy finger's gate to the supply contact beside it
+        foreach k $dummies {
+            set outer_x [contact_x $key $centre [expr {$k == 0 ? 0 : $nf}]]
+            set fx [finger_x $key $centre $k]
+            rect metal1 [expr {min($outer_x - 0.13, $fx - $half)}] [expr {$g - 0.16 * $dir}] \
+                [expr {max($outer_x + 0.13, $fx + $half)}] [expr {$g + 0.08 * $dir}]
+            vwire metal1 $outer_x $g [strip_y $key $y $toward] 0.26
+        }
+
+        # bridge the diffusion and the supply strips to the group on the left
+        if {$joined eq "joined"} {
+            set first_x [contact_x $key $centre 0]
+            set w [dict get $geometry($key) w]
+            set middle [expr {$y - 0.095 * [gate_side $key]}]
+            rect $diffusion [expr {$first_x - 0.34 + 0.15}] [expr {$middle - $w / 2.0}] [expr {$first_x - 0.15}] [expr {$middle + $w / 2.0}]
+            rect metal1 [expr {$first_x - 0.34 - 0.13}] [strip_y $key $y $toward] [expr {$first_x + 0.13}] $tap_near
+        }
     }
 
     # draw one gate bar per mirror
     foreach {gate spans} $bars {
         set x1 [tcl::mathfunc::min {*}$spans]
         set x2 [tcl::mathfunc::max {*}$spans]
-        if {[dict exists $bar_extend $gate]} {
-            lassign [dict get $bar_extend $gate] e1 e2
-            set x1 [expr {min($x1, $e1)}]
-            set x2 [expr {max($x2, $e2)}]
-        }
         set g [dict get $bar_y $gate]
         rect metal1 $x1 [expr {$g - 0.16 * $dir}] $x2 [expr {$g + 0.08 * $dir}]
+        dict set bar_span $gate [list $x1 $x2]
     }
 
     # draw the supply tap
     set row_left [expr {[lindex $centres 0] - 6.0}]
     tap $tap $row_left [expr {$tap_y - 0.25}] [expr {$right + 0.3}] [expr {$tap_y + 0.25}]
 
-    # place cascodes, sources to tracks, drains to bars
+    # place each group's cascodes below it, sources to tracks, diode drains up to their bar
     set casc_toward [expr {$dir > 0 ? "high" : "low"}]
-    set casc_away [expr {$dir > 0 ? "low" : "high"}]
-    set last_column [expr {[llength $columns] - 1}]
-    foreach column $columns index [lsearch -all $columns *] {
-        lassign $column source drain
-        set cx [expr {$casc_right - ($last_column - $index) * $column_pitch}]
-        place $cascode $cx $casc_y
-        set start [strip_y $cascode $casc_y $casc_toward]
-        lappend track_pins($source) [list rise [contact_x $cascode $cx 1] $start]
-        foreach k {0 2} {
-            set dx [contact_x $cascode $cx $k]
-            if {[dict exists $bar_y $drain]} {
-                set g [dict get $bar_y $drain]
-                if {[dict exists $gate_track $drain] && [lsearch [dict get $gate_track $drain] $k] >= 0} {
-                    lappend track_pins(gate_$drain) [list rise $dx $start]
+    set first ""
+    foreach group $groups centre $centres {
+        foreach column [lindex $group 6] {
+            lassign $column source drain dx
+            set cx [expr {$centre + $dx}]
+            place $cascode $cx $casc_y
+            set start [strip_y $cascode $casc_y $casc_toward]
+            lappend track_pins($source) [list rise [contact_x $cascode $cx 1] $start]
+            foreach k {0 2} {
+                set drain_x [contact_x $cascode $cx $k]
+                if {$drain in $gate_track} {
+                    lappend track_pins(gate_$drain) [list rise $drain_x $start]
                 }
-                if {[dict exists $gate_reach $drain] && [lsearch [dict get $gate_reach $drain] $k] < 0} {
-                    continue
+                if {[dict exists $bar_y $drain]} {
+                    lassign [dict get $bar_span $drain] x1 x2
+                    if {$drain_x - 0.13 > $x1 && $drain_x + 0.13 < $x2} {
+                        vwire metal1 $drain_x $start [dict get $bar_y $drain] 0.26
+                    }
                 }
-                vwire metal1 $dx $start $g 0.26
+            }
+            dict set column_x $drain $cx
+            if {$first eq ""} {
+                set first $cx
             }
         }
-        dict set column_x $drain $cx
     }
-    set first [expr {$casc_right - $last_column * $column_pitch}]
     gate_bar $cascode $casc_y [expr {[finger_x $cascode $first 0] - [gate_half $cascode]}] \
-        [expr {[finger_x $cascode $casc_right 1] + [gate_half $cascode]}]
-    return [dict create column_x $column_x bar_y $bar_y centres $centres]
+        [expr {[finger_x $cascode $cx 1] + [gate_half $cascode]}]
+    return [dict create column_x $column_x bar_y $bar_y centres $centres row_left $row_left]
 }
 
 # join each net's pins on its metal3 track
@@ -554,19 +580,19 @@ set fp_well_x [expr {$fp_ring_x + 0.5 + 0.62}]
 rect nwell [expr {$fp_x - $fp_well_x}] [expr {$fp_y - $fp_well_y}] [expr {$fp_x + $fp_well_x}] [expr {$fp_y + $fp_well_y}]
 
 # generate the sense devices
-device pm_group8 sg13_hv_pmos {w 4 l 1 nf 8 topc 0 botc 1}
-device pm_group4 sg13_hv_pmos {w 4 l 1 nf 4 topc 0 botc 1}
-device pm_copy2 sg13_hv_pmos {w 3.6 l 1 nf 2 topc 0 botc 1}
+device pm_row10 sg13_hv_pmos {w 4 l 1 nf 10 topc 0 botc 1}
+device pm_row6 sg13_hv_pmos {w 4 l 1 nf 6 topc 0 botc 1}
+device pm_row5 sg13_hv_pmos {w 4 l 1 nf 5 topc 0 botc 1}
+device pm_copy3 sg13_hv_pmos {w 3.6 l 1 nf 3 topc 0 botc 1}
 device pm_cascode sg13_hv_pmos {w 4 l 1 nf 2 topc 0 botc 1}
-device nm_group8 sg13_hv_nmos {w 2 l 1 nf 8 topc 1 botc 0}
-device nm_group4 sg13_hv_nmos {w 2 l 1 nf 4 topc 1 botc 0}
-device nm_copy2 sg13_hv_nmos {w 1.8 l 1 nf 2 topc 1 botc 0}
+device nm_row10 sg13_hv_nmos {w 2 l 1 nf 10 topc 1 botc 0}
+device nm_row6 sg13_hv_nmos {w 2 l 1 nf 6 topc 1 botc 0}
+device nm_row5 sg13_hv_nmos {w 2 l 1 nf 5 topc 1 botc 0}
+device nm_copy3 sg13_hv_nmos {w 1.8 l 1 nf 3 topc 1 botc 0}
 device nm_cascode sg13_hv_nmos {w 2 l 1 nf 2 topc 1 botc 0}
 
 # set the sense row positions
 set sense_right 0.0
-set column_pitch 3.4
-set cascode_right [expr {$sense_right - 1.53 - 0.8}]
 set p_main_y 3.8
 set p_cascode_y -3.5
 set n_main_y [expr {$fp_y - 2.8}]
@@ -578,31 +604,27 @@ puts "drawing the PMOS sense lines"
 set sense_p [sense_block [dict create dir 1 right $sense_right main_y $p_main_y supply VDD tap n \
     tap_y [expr {$p_main_y + 2.095 + 0.75}] \
     groups {
-        {pm_group4 {q2_s VDD z2n_p VDD q2_s} q2 0.0}
-        {pm_group4 {q1_s VDD z1n_p VDD q1_s} q1 0.0}
-        {pm_copy2 {VDD z2p_p VDD} sp2 -0.2}
-        {pm_group4 {sp2_s VDD r2_p VDD sp2_s} sp2 0.0}
-        {pm_group8 {sp1_s VDD r1_p VDD z1p_p VDD z1l_p VDD sp1_s} sp1 0.0}
+        {pm_row6 {VDD z2n_p VDD q2_s VDD z2n_p VDD} q2 0.0 {0 5} {} {{q2_s q2 -1.7} {z2n_p Z2N 1.7}}}
+        {pm_row6 {VDD z1n_p VDD q1_s VDD z1n_p VDD} q1 0.0 {0 5} {} {{q1_s q1 -1.7} {z1n_p Z1N 1.7}}}
+        {pm_row5 {VDD VDD r2_p VDD sp2_s VDD} sp2 0.0 {0} {} {{r2_p r2 -1.02} {sp2_s sp2 2.38}}}
+        {pm_copy3 {VDD z2p_p VDD VDD} sp2 -0.2 {2} joined {{z2p_p Z2P 0.0}}}
+        {pm_row10 {VDD r1_p VDD z1p_p VDD sp1_s VDD z1l_p VDD r1_p VDD} sp1 0.0 {0 9} {}
+            {{r1_p r1 -5.1} {z1p_p Z1P -1.7} {sp1_s sp1 1.7} {z1l_p Z1L 5.1}}}
     } \
-    bar_extend [dict create q2 {-38.1 -38.1} sp1 [list $sp_trunk $sp_trunk]] \
-    cascode pm_cascode casc_y $p_cascode_y casc_right $cascode_right column_pitch $column_pitch \
-    columns {{q2_s q2} {z2n_p Z2N} {r2_p r2} {q1_s q1} {r1_p r1} {z1n_p Z1N} {z2p_p Z2P} {sp2_s sp2} {z1p_p Z1P} {z1l_p Z1L} {sp1_s sp1}} \
-    gate_track {sp2 {0 2}} gate_reach {sp2 {0}}]]
+    cascode pm_cascode casc_y $p_cascode_y gate_track sp2]]
 
 puts "drawing the NMOS sense lines"
 set sense_n [sense_block [dict create dir -1 right [expr {$sense_right + 2.1}] main_y $n_main_y supply VSS tap p \
     tap_y [expr {$n_main_y - 0.095 - 1.0 - 0.75}] \
     groups {
-        {nm_group4 {r2_s VSS z2n_n VSS r2_s} r2 0.0}
-        {nm_group4 {r1_s VSS z1n_n VSS r1_s} r1 0.0}
-        {nm_copy2 {VSS z2p_n VSS} sn2 0.1}
-        {nm_group4 {sn2_s VSS q2_n VSS sn2_s} sn2 0.0}
-        {nm_group8 {sn1_s VSS q1_n VSS z1p_n VSS z1l_n VSS sn1_s} sn1 0.0}
+        {nm_row6 {VSS z2n_n VSS r2_s VSS z2n_n VSS} r2 0.0 {0 5} {} {{r2_s r2 -1.7} {z2n_n Z2N 1.7}}}
+        {nm_row6 {VSS z1n_n VSS r1_s VSS z1n_n VSS} r1 0.0 {0 5} {} {{r1_s r1 -1.7} {z1n_n Z1N 1.7}}}
+        {nm_row5 {VSS VSS q2_n VSS sn2_s VSS} sn2 0.0 {0} {} {{q2_n q2 -1.02} {sn2_s sn2 2.38}}}
+        {nm_copy3 {VSS z2p_n VSS VSS} sn2 0.1 {2} joined {{z2p_n Z2P 0.0}}}
+        {nm_row10 {VSS q1_n VSS z1p_n VSS sn1_s VSS z1l_n VSS q1_n VSS} sn1 0.0 {0 9} {}
+            {{q1_n q1 -5.1} {z1p_n Z1P -1.7} {sn1_s sn1 1.7} {z1l_n Z1L 5.1}}}
     } \
-    bar_extend [dict create sn1 [list $sp_trunk $sp_trunk]] \
-    cascode nm_cascode casc_y $n_cascode_y casc_right $cascode_right column_pitch $column_pitch \
-    columns {{q2_n q2} {z2n_n Z2N} {r2_s r2} {q1_n q1} {r1_s r1} {z1n_n Z1N} {z2p_n Z2P} {sn2_s sn2} {z1p_n Z1P} {z1l_n Z1L} {sn1_s sn1}} \
-    gate_track {sn2 {0 2}} gate_reach {sn2 {0}}]]
+    cascode nm_cascode casc_y $n_cascode_y gate_track sn2]]
 
 # join the second sensing lines' trunks to their tracks
 lappend track_pins(gate_sp2) [list trunk $sp2_trunk 0]
@@ -610,52 +632,73 @@ lappend track_pins(gate_sn2) [list trunk $sp2_trunk 0]
 
 # assign tracks
 # The tracks are chosen so that no drop crosses another net's via stack.
-draw_tracks {q2_s 1 z1n_p 1 sp2_s 1 sp1_s 1 z2n_p 2 r2_p 2 gate_sp2 2
-    q1_s 3 z2p_p 3 z1p_p 3 r1_p 4 z1l_p 4} $p_tracks 1
-draw_tracks {q2_n 1 sn1_s 1 r2_s 2 r1_s 2 sn2_s 2 z1p_n 2 z2n_n 3 q1_n 3 z1l_n 3
-    z1n_n 4 z2p_n 4 gate_sn2 4} $n_tracks -1
+draw_tracks {gate_sp2 1 r2_p 1 z1n_p 1 z2n_p 1 q1_s 2 q2_s 2 r1_p 2 sp2_s 2 z2p_p 2
+    sp1_s 3 z1l_p 3 z1p_p 3} $p_tracks 1
+draw_tracks {gate_sn2 1 q2_n 1 z1n_n 1 z2n_n 1 q1_n 2 r1_s 2 r2_s 2 sn2_s 2 z2p_n 2
+    sn1_s 3 z1l_n 3 z1p_n 3} $n_tracks -1
 foreach net [array names track_pins] {
     fail "net $net has pins but no track"
 }
 
 # draw the sense PMOS well
-rect nwell -39.17 [expr {$p_cascode_y + 0.095 - 2.0 - 0.62}] 0.92 [expr {$p_main_y + 2.095 + 1.0 + 0.62}]
+rect nwell [expr {[dict get $sense_p row_left] - 0.62}] [expr {$p_cascode_y + 0.095 - 2.0 - 0.62}] 0.92 [expr {$p_main_y + 2.095 + 1.0 + 0.62}]
 
-# join cascode drains, run Z outputs to the left edge
-# Each cascode's two drains are joined beside its own row and one strap runs down the column
-# centre, which keeps neighbouring outputs and cross lines 3 um apart instead of 0.34 um.
+# join cascode drains, run the outputs and cross lines along the channel
+# Each cascode's two drains are joined beside its own row and one strap runs from the column
+# centre to the net's line. P and N columns sit 2.1 um apart, so their straps never meet.
 puts "drawing the output channel"
-set left_edge -39.5
+set west [expr {min([dict get $sense_p row_left], [dict get $sense_n row_left]) - 0.62}]
+set left_edge [expr {$west - 0.5}]
 set p_drain_via [expr {[strip_y pm_cascode $p_cascode_y low] + 0.15}]
 set n_drain_via [expr {[strip_y nm_cascode $n_cascode_y high] - 0.15}]
 set p_join [expr {[gate_y pm_cascode $p_cascode_y] - 0.16 - 0.45}]
 set n_join [expr {[gate_y nm_cascode $n_cascode_y] + 0.16 + 0.45}]
-foreach {net cx} [dict get $sense_p column_x] {
-    if {$net in {sp1 sp2}} {
+set cross_y [dict get $z_line Z2N]
+foreach net {r1 q1 r2 q2} {
+    set cross_y [expr {$cross_y + 0.9}]
+    dict set z_line $net $cross_y
+}
+foreach sense [list $sense_p $sense_n] drain_via [list $p_drain_via $n_drain_via] join [list $p_join $n_join] {
+    foreach {net cx} [dict get $sense column_x] {
+        if {![dict exists $z_line $net]} {
+            continue
+        }
+        foreach dx {-1.38 1.38} {
+            via 1 [expr {$cx + $dx}] $drain_via
+            vwire metal2 [expr {$cx + $dx}] $drain_via $join
+        }
+        hwire metal2 $join [expr {$cx - 1.53}] [expr {$cx + 1.53}]
+        set zy [dict get $z_line $net]
+        vwire metal2 $cx $join $zy
+        via 2 $cx $zy
+        dict lappend line_x $net $cx
+    }
+}
+foreach {net xs} $line_x {
+    set zy [dict get $z_line $net]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    if {$net in {q1 q2 r1 r2}} {
+        hwire metal3 $zy [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $right
         continue
     }
-    foreach dx {-1.38 1.38} {
-        via 1 [expr {$cx + $dx}] $p_drain_via
-        via 1 [expr {$cx + $dx}] $n_drain_via
-        vwire metal2 [expr {$cx + $dx}] $p_drain_via $p_join
-        vwire metal2 [expr {$cx + $dx}] $n_drain_via $n_join
-    }
-    foreach y [list $p_join $n_join] {
-        hwire metal2 $y [expr {$cx - 1.53}] [expr {$cx + 1.53}]
-    }
-    vwire metal2 $cx $p_join $n_join
-    if {[dict exists $z_line $net]} {
-        set zy [dict get $z_line $net]
-        via 2 $cx $zy
-        hwire metal3 $zy $left_edge [expr {$cx + 0.15}]
-        dict set port_at $net [list metal3 $left_edge [expr {$zy - 0.15}] [expr {$left_edge + 0.6}] [expr {$zy + 0.15}]]
-    }
+    hwire metal3 $zy $left_edge $right
+    dict set port_at $net [list metal3 $left_edge [expr {$zy - 0.15}] [expr {$left_edge + 0.6}] [expr {$zy + 0.15}]]
+}
+
+# join the first sensing lines' bars to their trunks
+# The bar stops short of the end dummy, so a stack on the bar beside the last supply contact
+# takes the line over the dummy on metal3.
+foreach sense [list $sense_p $sense_n] net {sp1 sn1} key {pm_row10 nm_row10} {
+    set g [expr {[dict get $sense bar_y $net] + ($net eq "sp1" ? -0.04 : 0.04)}]
+    set bar_end [contact_x $key [lindex [dict get $sense centres] end] 8]
+    stack 1 3 $bar_end $g
+    hwire metal3 $g $bar_end [expr {$sp_trunk + 0.15}]
 }
 
 # run the cascode gate lines out between the arrays
 set vbp_bar [gate_y pm_cascode $p_cascode_y]
 set vbn_bar [gate_y nm_cascode $n_cascode_y]
-rect metal1 -1.3 [expr {$vbp_bar - 0.16}] 0.55 [expr {$vbp_bar + 0.08}]
+rect metal1 [expr {$sense_right - 3.0}] [expr {$vbp_bar - 0.16}] 0.55 [expr {$vbp_bar + 0.08}]
 vwire metal1 0.4 [expr {$vbp_bar + 0.08}] [expr {$vbp_y - 0.15}]
 rect metal1 -1.3 [expr {$vbn_bar - 0.08}] 1.15 [expr {$vbn_bar + 0.16}]
 vwire metal1 1.0 [expr {$vbn_bar - 0.08}] [expr {$vbn_y + 0.15}]
@@ -673,7 +716,6 @@ foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] first {
         hwire metal3 $yb $sp_trunk $end
     }
     vwire metal3 $sp_trunk $y1 [expr {2 * $by - $y1}]
-    stack 1 3 $sp_trunk [expr {$bar + 0.04 * ($first eq "sp1" ? -1 : 1)}]
     foreach yb [list $y2 [expr {2 * $by - $y2}]] end $ends {
         hwire metal3 $yb $sp2_trunk $end
         via 2 $sp2_trunk $yb
@@ -908,18 +950,18 @@ vwire metal3 $gate_trunk [expr {[tcl::mathfunc::min {*}[dict get $gate_span fp_u
 puts "drawing the supply rails"
 set vdd_rail [expr {$fn_y + $fn_ring_y + 1.3}]
 set vss_rail [expr {$fp_y - $fp_well_y - 1.2}]
-hwire metal1 $vdd_rail -39.0 [bx 19.45] 0.6
+hwire metal1 $vdd_rail $west [bx 19.45] 0.6
 vwire metal1 -38.3 6.4 $vdd_rail 0.5
 vwire metal1 [bx 19.2] 9.15 $vdd_rail 0.5
-hwire metal1 $vss_rail -39.0 [bx 25.85] 0.6
+hwire metal1 $vss_rail $west [bx 25.85] 0.6
 vwire metal1 -36.2 [expr {$n_main_y - 1.845}] $vss_rail 0.5
 vwire metal1 [bx 25.6] $vss_rail -7.8 0.5
 hwire metal1 -8.0 [expr {$fn_x + $fn_ring_x + 0.4}] [bx 1.6] 0.4
-dict set port_at VDD [list metal1 -39.0 [expr {$vdd_rail - 0.3}] -37.0 [expr {$vdd_rail + 0.3}]]
+dict set port_at VDD [list metal1 $west [expr {$vdd_rail - 0.3}] [expr {$west + 2.0}] [expr {$vdd_rail + 0.3}]]
 
 # run a VSS line between the node pins and the output copies' pins
 set vss_y [dict get $z_line VSS]
-set vss_drop -38.7
+set vss_drop [expr {$west + 0.3}]
 hwire metal3 $vss_y $left_edge [expr {$vss_drop + 0.15}]
 via 2 $vss_drop $vss_y
 vwire metal2 $vss_drop $vss_rail $vss_y

@@ -270,6 +270,58 @@ C {lab_pin.sym} 880 1900 0 0 {name=lMDP2_g lab=Y}
 C {lab_pin.sym} 920 1930 0 1 {name=lMDP2_s lab=Y}
 C {lab_pin.sym} 920 1900 0 1 {name=lMDP2_b lab=Y}
 
+T {sense row dummies, one at each end of every mirror row, gate on the supply} 0 1990 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2060 0 0 {name=MDPQ2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2090 0 1 {name=lMDPQ2_d lab=z2n_p}
+C {lab_pin.sym} -20 2060 0 0 {name=lMDPQ2_g lab=VDD}
+C {lab_pin.sym} 20 2030 0 1 {name=lMDPQ2_s lab=VDD}
+C {lab_pin.sym} 20 2060 0 1 {name=lMDPQ2_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2060 0 0 {name=MDPQ1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 2090 0 1 {name=lMDPQ1_d lab=z1n_p}
+C {lab_pin.sym} 220 2060 0 0 {name=lMDPQ1_g lab=VDD}
+C {lab_pin.sym} 260 2030 0 1 {name=lMDPQ1_s lab=VDD}
+C {lab_pin.sym} 260 2060 0 1 {name=lMDPQ1_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 2060 0 0 {name=MDPS2A l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2090 0 1 {name=lMDPS2A_d lab=VDD}
+C {lab_pin.sym} 460 2060 0 0 {name=lMDPS2A_g lab=VDD}
+C {lab_pin.sym} 500 2030 0 1 {name=lMDPS2A_s lab=VDD}
+C {lab_pin.sym} 500 2060 0 1 {name=lMDPS2A_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2060 0 0 {name=MDPS2B l=1u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2090 0 1 {name=lMDPS2B_d lab=VDD}
+C {lab_pin.sym} 700 2060 0 0 {name=lMDPS2B_g lab=VDD}
+C {lab_pin.sym} 740 2030 0 1 {name=lMDPS2B_s lab=VDD}
+C {lab_pin.sym} 740 2060 0 1 {name=lMDPS2B_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2060 0 0 {name=MDPS1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2090 0 1 {name=lMDPS1_d lab=r1_p}
+C {lab_pin.sym} 940 2060 0 0 {name=lMDPS1_g lab=VDD}
+C {lab_pin.sym} 980 2030 0 1 {name=lMDPS1_s lab=VDD}
+C {lab_pin.sym} 980 2060 0 1 {name=lMDPS1_b lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2060 0 0 {name=MDNR2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2030 0 1 {name=lMDNR2_d lab=z2n_n}
+C {lab_pin.sym} 1180 2060 0 0 {name=lMDNR2_g lab=VSS}
+C {lab_pin.sym} 1220 2090 0 1 {name=lMDNR2_s lab=VSS}
+C {lab_pin.sym} 1220 2060 0 1 {name=lMDNR2_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2060 0 0 {name=MDNR1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2030 0 1 {name=lMDNR1_d lab=z1n_n}
+C {lab_pin.sym} 1420 2060 0 0 {name=lMDNR1_g lab=VSS}
+C {lab_pin.sym} 1460 2090 0 1 {name=lMDNR1_s lab=VSS}
+C {lab_pin.sym} 1460 2060 0 1 {name=lMDNR1_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2060 0 0 {name=MDNS2A l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2030 0 1 {name=lMDNS2A_d lab=VSS}
+C {lab_pin.sym} 1660 2060 0 0 {name=lMDNS2A_g lab=VSS}
+C {lab_pin.sym} 1700 2090 0 1 {name=lMDNS2A_s lab=VSS}
+C {lab_pin.sym} 1700 2060 0 1 {name=lMDNS2A_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 2060 0 0 {name=MDNS2B l=1u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 2030 0 1 {name=lMDNS2B_d lab=VSS}
+C {lab_pin.sym} 1900 2060 0 0 {name=lMDNS2B_g lab=VSS}
+C {lab_pin.sym} 1940 2090 0 1 {name=lMDNS2B_s lab=VSS}
+C {lab_pin.sym} 1940 2060 0 1 {name=lMDNS2B_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 2060 0 0 {name=MDNS1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 2030 0 1 {name=lMDNS1_d lab=q1_n}
+C {lab_pin.sym} 2140 2060 0 0 {name=lMDNS1_g lab=VSS}
+C {lab_pin.sym} 2180 2090 0 1 {name=lMDNS1_s lab=VSS}
+C {lab_pin.sym} 2180 2060 0 1 {name=lMDNS1_b lab=VSS}
+
 T {z1+ into node B, and its copy for LPO: each draws I_x1 from its node} 0 2130 0 0 0.4 0.4 {}
 T {1:1 copy of the x1 pmos line} 40 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2250 0 0 {name=MZ1PP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
