@@ -376,14 +376,14 @@ proc pack {right groups} {
 }
 
 # draw a sense block
-# A block holds a main row of mirror groups, a track channel and a cascode row. dir is 1
+# A block holds a main row of mirror groups, two wiring levels and a cascode row. dir is 1
 # where the main row lies above the channel (PMOS) and -1 where it lies below (NMOS).
 # A group lists its device, the net of each contact, its gate, its lift, its dummy fingers,
 # whether it shares the diffusion of the group to its left, and its cascodes (source, drain
 # and offset from the group centre). Every row has a dummy finger at each end and its diode
 # in the middle, and the 0.9 copies share the diffusion of their mirror.
 proc sense_block {spec} {
-    global track_pins geometry
+    global geometry
     dict with spec {}
     set toward [expr {$dir > 0 ? "low" : "high"}]
     set away [expr {$dir > 0 ? "high" : "low"}]
@@ -411,7 +411,7 @@ proc sense_block {spec} {
             } else {
                 set via_y [expr {[strip_y $key $y $toward] + 0.15 * $dir}]
                 via 1 $cx $via_y
-                lappend track_pins($net) [list drop $cx $via_y]
+                dict lappend drops $net [list $cx $via_y]
             }
         }
 
@@ -447,8 +447,13 @@ proc sense_block {spec} {
     set row_left [expr {[lindex $centres 0] - 6.0}]
     tap $tap $row_left [expr {$tap_y - 0.25}] [expr {$right + 0.3}] [expr {$tap_y + 0.25}]
 
-    # place each group's cascodes below it, sources to tracks, diode drains up to their bar
+    # place each group's cascodes beside its main row and wire them to the drains
+    # A single drain drops on metal2 onto its cascode's source and jogs at most 0.64 um beside
+    # it. A net with two drains joins them on metal3 at the join level. The levels sit 0.66 and
+    # 1.36 um from the gate bar, clear of it and of the stacks on it.
     set casc_toward [expr {$dir > 0 ? "high" : "low"}]
+    set line_y [expr {[dict get $bar_y [lindex $groups 0 2]] - 0.66 * $dir}]
+    set join_y [expr {$line_y - 0.7 * $dir}]
     set first ""
     foreach group $groups centre $centres {
         foreach column [lindex $group 6] {
@@ -456,18 +461,43 @@ proc sense_block {spec} {
             set cx [expr {$centre + $dx}]
             place $cascode $cx $casc_y
             set start [strip_y $cascode $casc_y $casc_toward]
-            lappend track_pins($source) [list rise [contact_x $cascode $cx 1] $start]
+            set source_y [expr {$start - 0.15 * $dir}]
+            via 1 $cx $source_y
+            set pins [dict get $drops $source]
+            if {[llength $pins] == 1} {
+                lassign [lindex $pins 0] x y
+                vwire metal2 $x $y $source_y
+                rect metal2 [expr {min($x, $cx) - 0.15}] [expr {$source_y - 0.15}] [expr {max($x, $cx) + 0.15}] [expr {$source_y + 0.15}]
+            } else {
+                set xs [list $cx]
+                foreach pin $pins {
+                    lassign $pin x y
+                    vwire metal2 $x $y $join_y
+                    via 2 $x $join_y
+                    lappend xs $x
+                }
+                via 2 $cx $join_y
+                vwire metal2 $cx $join_y $source_y
+                hwire metal3 $join_y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            }
+
+            # link diode drains up to their bar
             foreach k {0 2} {
                 set drain_x [contact_x $cascode $cx $k]
-                if {$drain in $gate_track} {
-                    lappend track_pins(gate_$drain) [list rise $drain_x $start]
-                }
                 if {[dict exists $bar_y $drain]} {
                     lassign [dict get $bar_span $drain] x1 x2
                     if {$drain_x - 0.13 > $x1 && $drain_x + 0.13 < $x2} {
                         vwire metal1 $drain_x $start [dict get $bar_y $drain] 0.26
                     }
                 }
+            }
+
+            # run the second sensing line from its diode's link to its trunk
+            if {$drain eq $gate_line} {
+                set drain_x [contact_x $cascode $cx 2]
+                stack 1 3 $drain_x $line_y
+                hwire metal3 $line_y $drain_x [expr {$trunk_x + 0.15}]
+                via 2 $trunk_x $line_y
             }
             dict set column_x $drain $cx
             if {$first eq ""} {
@@ -478,52 +508,6 @@ proc sense_block {spec} {
     gate_bar $cascode $casc_y [expr {[finger_x $cascode $first 0] - [gate_half $cascode]}] \
         [expr {[finger_x $cascode $cx 1] + [gate_half $cascode]}]
     return [dict create column_x $column_x bar_y $bar_y centres $centres row_left $row_left]
-}
-
-# join each net's pins on its metal3 track
-proc draw_tracks {assignment track_y_of dir} {
-    global track_pins
-    foreach {net track} $assignment {
-        if {![info exists track_pins($net)]} {
-            fail "track net $net has no pins"
-        }
-        set ty [lindex $track_y_of [expr {$track - 1}]]
-        set xs {}
-        set rises {}
-        foreach pin $track_pins($net) {
-            lassign $pin kind px py
-            lappend xs $px
-            if {$kind eq "rise"} {
-                vwire metal1 $px $py [expr {$ty + 0.15 * $dir}] 0.26
-                stack 1 3 $px $ty
-                lappend rises $px
-            }
-        }
-
-        # join drops to nearby stacks of their own net
-        foreach pin $track_pins($net) {
-            lassign $pin kind px py
-            if {$kind eq "rise"} {
-                continue
-            }
-            set near ""
-            foreach rx $rises {
-                if {abs($rx - $px) < 0.6} {
-                    set near $rx
-                }
-            }
-            if {$kind eq "drop"} {
-                vwire metal2 $px $py $ty
-            }
-            if {$near ne ""} {
-                rect metal2 [expr {min($px, $near) - 0.15}] [expr {$ty - 0.25}] [expr {max($px, $near) + 0.15}] [expr {$ty + 0.25}]
-            } else {
-                via 2 $px $ty
-            }
-        }
-        hwire metal3 $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-        unset track_pins($net)
-    }
 }
 
 # start from an empty work cell
@@ -597,48 +581,32 @@ set p_main_y 3.8
 set p_cascode_y -3.5
 set n_main_y [expr {$fp_y - 2.8}]
 set n_cascode_y [expr {$n_main_y + 5.5}]
-set p_tracks [lmap k {0 1 2 3} {expr {$p_main_y - 2.785 - 0.7 * $k}}]
-set n_tracks [lmap k {0 1 2 3} {expr {$n_main_y + 1.785 + 0.7 * $k}}]
 
 puts "drawing the PMOS sense lines"
 set sense_p [sense_block [dict create dir 1 right $sense_right main_y $p_main_y supply VDD tap n \
     tap_y [expr {$p_main_y + 2.095 + 0.75}] \
     groups {
-        {pm_row6 {VDD z2n_p VDD q2_s VDD z2n_p VDD} q2 0.0 {0 5} {} {{q2_s q2 -1.7} {z2n_p Z2N 1.7}}}
-        {pm_row6 {VDD z1n_p VDD q1_s VDD z1n_p VDD} q1 0.0 {0 5} {} {{q1_s q1 -1.7} {z1n_p Z1N 1.7}}}
-        {pm_row5 {VDD VDD r2_p VDD sp2_s VDD} sp2 0.0 {0} {} {{r2_p r2 -1.02} {sp2_s sp2 2.38}}}
-        {pm_copy3 {VDD z2p_p VDD VDD} sp2 -0.2 {2} joined {{z2p_p Z2P 0.0}}}
+        {pm_row6 {VDD z2n_p VDD q2_s VDD z2n_p VDD} q2 0.0 {0 5} {} {{q2_s q2 0.0} {z2n_p Z2N 3.4}}}
+        {pm_row6 {VDD z1n_p VDD q1_s VDD z1n_p VDD} q1 0.0 {0 5} {} {{q1_s q1 0.0} {z1n_p Z1N 3.4}}}
+        {pm_row5 {VDD VDD r2_p VDD sp2_s VDD} sp2 0.0 {0} {} {{r2_p r2 -1.33} {sp2_s sp2 2.07}}}
+        {pm_copy3 {VDD z2p_p VDD VDD} sp2 -0.2 {2} joined {{z2p_p Z2P -0.39}}}
         {pm_row10 {VDD r1_p VDD z1p_p VDD sp1_s VDD z1l_p VDD r1_p VDD} sp1 0.0 {0 9} {}
-            {{r1_p r1 -5.1} {z1p_p Z1P -1.7} {sp1_s sp1 1.7} {z1l_p Z1L 5.1}}}
+            {{r1_p r1 -6.8} {z1p_p Z1P -3.4} {sp1_s sp1 0.0} {z1l_p Z1L 3.4}}}
     } \
-    cascode pm_cascode casc_y $p_cascode_y gate_track sp2]]
+    cascode pm_cascode casc_y $p_cascode_y gate_line sp2 trunk_x $sp2_trunk]]
 
 puts "drawing the NMOS sense lines"
 set sense_n [sense_block [dict create dir -1 right [expr {$sense_right + 2.1}] main_y $n_main_y supply VSS tap p \
     tap_y [expr {$n_main_y - 0.095 - 1.0 - 0.75}] \
     groups {
-        {nm_row6 {VSS z2n_n VSS r2_s VSS z2n_n VSS} r2 0.0 {0 5} {} {{r2_s r2 -1.7} {z2n_n Z2N 1.7}}}
-        {nm_row6 {VSS z1n_n VSS r1_s VSS z1n_n VSS} r1 0.0 {0 5} {} {{r1_s r1 -1.7} {z1n_n Z1N 1.7}}}
-        {nm_row5 {VSS VSS q2_n VSS sn2_s VSS} sn2 0.0 {0} {} {{q2_n q2 -1.02} {sn2_s sn2 2.38}}}
-        {nm_copy3 {VSS z2p_n VSS VSS} sn2 0.1 {2} joined {{z2p_n Z2P 0.0}}}
+        {nm_row6 {VSS z2n_n VSS r2_s VSS z2n_n VSS} r2 0.0 {0 5} {} {{r2_s r2 0.0} {z2n_n Z2N 3.4}}}
+        {nm_row6 {VSS z1n_n VSS r1_s VSS z1n_n VSS} r1 0.0 {0 5} {} {{r1_s r1 0.0} {z1n_n Z1N 3.4}}}
+        {nm_row5 {VSS VSS q2_n VSS sn2_s VSS} sn2 0.0 {0} {} {{q2_n q2 -1.33} {sn2_s sn2 2.07}}}
+        {nm_copy3 {VSS z2p_n VSS VSS} sn2 0.1 {2} joined {{z2p_n Z2P -0.39}}}
         {nm_row10 {VSS q1_n VSS z1p_n VSS sn1_s VSS z1l_n VSS q1_n VSS} sn1 0.0 {0 9} {}
-            {{q1_n q1 -5.1} {z1p_n Z1P -1.7} {sn1_s sn1 1.7} {z1l_n Z1L 5.1}}}
+            {{q1_n q1 -6.8} {z1p_n Z1P -3.4} {sn1_s sn1 0.0} {z1l_n Z1L 3.4}}}
     } \
-    cascode nm_cascode casc_y $n_cascode_y gate_track sn2]]
-
-# join the second sensing lines' trunks to their tracks
-lappend track_pins(gate_sp2) [list trunk $sp2_trunk 0]
-lappend track_pins(gate_sn2) [list trunk $sp2_trunk 0]
-
-# assign tracks
-# The tracks are chosen so that no drop crosses another net's via stack.
-draw_tracks {gate_sp2 1 r2_p 1 z1n_p 1 z2n_p 1 q1_s 2 q2_s 2 r1_p 2 sp2_s 2 z2p_p 2
-    sp1_s 3 z1l_p 3 z1p_p 3} $p_tracks 1
-draw_tracks {gate_sn2 1 q2_n 1 z1n_n 1 z2n_n 1 q1_n 2 r1_s 2 r2_s 2 sn2_s 2 z2p_n 2
-    sn1_s 3 z1l_n 3 z1p_n 3} $n_tracks -1
-foreach net [array names track_pins] {
-    fail "net $net has pins but no track"
-}
+    cascode nm_cascode casc_y $n_cascode_y gate_line sn2 trunk_x $sp2_trunk]]
 
 # draw the sense PMOS well
 rect nwell [expr {[dict get $sense_p row_left] - 0.62}] [expr {$p_cascode_y + 0.095 - 2.0 - 0.62}] 0.92 [expr {$p_main_y + 2.095 + 1.0 + 0.62}]
@@ -698,9 +666,9 @@ foreach sense [list $sense_p $sense_n] net {sp1 sn1} key {pm_row10 nm_row10} {
 # run the cascode gate lines out between the arrays
 set vbp_bar [gate_y pm_cascode $p_cascode_y]
 set vbn_bar [gate_y nm_cascode $n_cascode_y]
-rect metal1 [expr {$sense_right - 3.0}] [expr {$vbp_bar - 0.16}] 0.55 [expr {$vbp_bar + 0.08}]
+rect metal1 [dict get $sense_p column_x Z1L] [expr {$vbp_bar - 0.16}] 0.55 [expr {$vbp_bar + 0.08}]
 vwire metal1 0.4 [expr {$vbp_bar + 0.08}] [expr {$vbp_y - 0.15}]
-rect metal1 -1.3 [expr {$vbn_bar - 0.08}] 1.15 [expr {$vbn_bar + 0.16}]
+rect metal1 [dict get $sense_n column_x Z1L] [expr {$vbn_bar - 0.08}] 1.15 [expr {$vbn_bar + 0.16}]
 vwire metal1 1.0 [expr {$vbn_bar - 0.08}] [expr {$vbn_y + 0.15}]
 
 # draw the sensing line trunks
