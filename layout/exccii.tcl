@@ -27,8 +27,11 @@ set fp_ring_y [expr {1.5 - $fp_dummy_y}]
 set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
 
 # place the sensing line trunks
-set sp_trunk 4.0
-set sp2_trunk 3.0
+# The trunks stand 13 um clear of the sense block, which leaves room for the cascodes of the
+# follower drains and their bias beside the NMOS followers.
+set sense_right 0.0
+set sp_trunk [expr {$sense_right + 14.0}]
+set sp2_trunk [expr {$sp_trunk - 1.0}]
 
 # stack the arrays with the cascode gate lines and the x lines between them
 # The x lines leave for the west edge on metal3, 0.7 um apart, and the output lines of the
@@ -576,7 +579,6 @@ device nm_copy3 sg13_hv_nmos {w 1.8 l 1 nf 3 topc 1 botc 0}
 device nm_cascode sg13_hv_nmos {w 2 l 1 nf 2 topc 1 botc 0}
 
 # set the sense row positions
-set sense_right 0.0
 set p_main_y 3.8
 set p_cascode_y -3.5
 set n_main_y [expr {$fp_y - 2.8}]
@@ -938,18 +940,22 @@ dict set port_at VSS [list metal3 $left_edge [expr {$vss_y - 0.15}] [expr {$left
 dict set port_at ISET [list metal1 [bx 26.0] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]]
 
 # shield the followers, buses and sensing lines with a VSS plate
-# The plate is cut into three bands 0.8 um apart, because Metal4 wider than 30 um needs slits.
+# The plate is cut into bands 0.8 um apart, because Metal4 wider than 30 um needs slits.
 # Each band reaches VSS through stacks on the top strip of the NMOS follower ring.
 puts "drawing the VSS plate"
-set plate_left [expr {$sp2_trunk - 0.5}]
+set plate_left [expr {$sense_right + 1.5}]
 set plate_right [expr {$gate_trunk + 0.5}]
-set band [expr {($plate_right - $plate_left + 0.8) / 3.0}]
+set bands [expr {int(ceil(($plate_right - $plate_left) / 29.0))}]
+set band [expr {($plate_right - $plate_left + 0.8) / $bands}]
 set ring_top [expr {$fn_y + $fn_ring_y + 0.25}]
-for {set k 0} {$k < 3} {incr k} {
+for {set k 0} {$k < $bands} {incr k} {
     set left [expr {$plate_left + $k * $band}]
     rect metal4 $left [expr {$fp_y - $fp_well_y}] [expr {$left + $band - 0.8}] [expr {$fn_y + $fn_ring_y + 0.5}]
     foreach dx {-6.0 0.0 6.0} {
-        stack 1 4 [expr {$left + ($band - 0.8) / 2.0 + $dx}] $ring_top
+        set x [expr {$left + ($band - 0.8) / 2.0 + $dx}]
+        if {$x > $fn_x - $fn_ring_x && $x < $fn_x + $fn_ring_x} {
+            stack 1 4 $x $ring_top
+        }
     }
 }
 
