@@ -12,6 +12,8 @@ set pmos_pitch 2.8
 set bus_pitch 0.7
 
 # derive the outer rows and rings from the bus pitch
+# The first bus lies about 0.7 um below the inner rows' contact strips and the outer rows'
+# strips 0.55 um below the last bus, room for the stubs' via pads on either side.
 set fn_bus_top -3.7
 set fp_bus_top -2.675
 set fn_outer_y [expr {$fn_bus_top - 4 * $bus_pitch - 1.825}]
@@ -22,6 +24,8 @@ set fn_unit_w 2.5
 set fp_unit_w 1.5
 set fn_dummy_y [expr {$fn_outer_y - $fn_unit_w - 1.0}]
 set fp_dummy_y [expr {$fp_outer_y - $fp_unit_w - 1.0}]
+# The rings (0.5 um taps) clear the dummy rows' gate bars by about 0.45 um, and the NWell
+# reaches 0.62 um beyond the n-tap ring.
 set fn_ring_y [expr {1.975 - $fn_dummy_y}]
 set fp_ring_y [expr {1.5 - $fp_dummy_y}]
 set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
@@ -579,6 +583,9 @@ device nm_copy3 sg13_hv_nmos {w 1.8 l 1 nf 3 topc 1 botc 0}
 device nm_cascode sg13_hv_nmos {w 2 l 1 nf 2 topc 1 botc 0}
 
 # set the sense row positions
+# Each main row and its cascode row are apart by the gate bars and the two wiring levels. The
+# PMOS rows face the NMOS followers and the NMOS rows face the PMOS followers, so that each
+# first sensing bar lies within its trunk.
 set p_main_y 3.8
 set p_cascode_y -3.5
 set n_main_y [expr {$fp_y - 2.8}]
@@ -771,28 +778,39 @@ proc bx {dx} {
 }
 
 # place MPI, MPS and MPB1 in one diffusion, MPBN beside it
+# The ISET row starts 10.5 um from the gate trunk, which leaves room for the n1 and n4 stacks
+# and the vbp and vbn drops. MPBN stands 0.9 um of diffusion space beyond it, 3 um lower.
+set iset_x [bx 10.5]
 set iset_y 4.305
 set vbn_source_y [expr {$iset_y - 3.0}]
-place pb_iset [bx 10.5] $iset_y
-place pb_vbn [bx 17.65] $vbn_source_y
+set vbn_x [expr {[contact_x pb_iset $iset_x 4] + 0.15 + 0.9 + [contact_x pb_vbn 0 1] + 0.15}]
+place pb_iset $iset_x $iset_y
+place pb_vbn $vbn_x $vbn_source_y
 set iset_g [gate_y pb_iset $iset_y]
-rect metal1 [expr {[finger_x pb_iset [bx 10.5] 0] - [gate_half pb_iset]}] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]
+rect metal1 [expr {[finger_x pb_iset $iset_x 0] - [gate_half pb_iset]}] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]
 tap n [bx 2.0] 8.9 [bx 19.5] 9.4
 foreach k {1 3} {
-    vwire metal1 [contact_x pb_iset [bx 10.5] $k] [strip_y pb_iset $iset_y high] 8.9 0.26
+    vwire metal1 [contact_x pb_iset $iset_x $k] [strip_y pb_iset $iset_y high] 8.9 0.26
 }
-vwire metal1 [contact_x pb_vbn [bx 17.65] 0] [strip_y pb_vbn $vbn_source_y high] 8.9 0.26
+vwire metal1 [contact_x pb_vbn $vbn_x 0] [strip_y pb_vbn $vbn_source_y high] 8.9 0.26
 set iset_via [expr {[strip_y pb_iset $iset_y low] + 0.15}]
 
 # place MPIC, MPSC, MBPC and MPB1C, with MBPM below
 set casc_y -2.7
 set diode_y [expr {$casc_y - 1.5}]
 set long_y -5.95
-place pb_cascode [bx 5.05] $casc_y
-place pb_iset_cascode [bx 10.5] $casc_y
-place pb_diode [bx 13.57] $diode_y
-place pb_cascode [bx 15.95] $casc_y
-place pb_long [bx 7.69] $long_y
+# Each cascode's source sits under the drain contact of its ISET finger, MBPC's drain under
+# MPB1's middle source and MBPM's drain under MBPC's source.
+set step [contact_x pb_cascode 0 1]
+set mpic_x [expr {[contact_x pb_iset $iset_x 0] - $step}]
+set mpb1c_x [expr {[contact_x pb_iset $iset_x 4] + $step}]
+set mbpc_x [expr {[contact_x pb_iset $iset_x 3] + $step}]
+set mbpm_x [expr {[contact_x pb_iset $iset_x 3] - [contact_x pb_long 0 1]}]
+place pb_cascode $mpic_x $casc_y
+place pb_iset_cascode $iset_x $casc_y
+place pb_diode $mbpc_x $diode_y
+place pb_cascode $mpb1c_x $casc_y
+place pb_long $mbpm_x $long_y
 set vbp_g [gate_y pb_cascode $casc_y]
 rect metal1 [bx 0.25] [expr {$vbp_g - 0.16}] [bx 16.43] [expr {$vbp_g + 0.08}]
 
@@ -804,27 +822,30 @@ foreach dx {4.0 8.0 12.0} {
 
 # join ISET row drains to their cascodes, MPSC drains to ISET
 set casc_top [expr {[strip_y pb_cascode $casc_y high] - 0.15}]
-foreach dx {5.74 10.5 15.26} {
-    via 1 [bx $dx] $iset_via
-    via 1 [bx $dx] $casc_top
-    vwire metal2 [bx $dx] $iset_via $casc_top
+foreach k {0 2 4} {
+    set x [contact_x pb_iset $iset_x $k]
+    via 1 $x $iset_via
+    via 1 $x $casc_top
+    vwire metal2 $x $iset_via $casc_top
 }
-foreach dx {9.12 11.88} {
-    vwire metal1 [bx $dx] [strip_y pb_cascode $casc_y high] $iset_g 0.26
+foreach k {0 2} {
+    vwire metal1 [contact_x pb_iset_cascode $iset_x $k] [strip_y pb_cascode $casc_y high] $iset_g 0.26
 }
 
 # join MBPC to vbp, tbp to MBPM, MBPM to the tap
 set diode_mid [expr {([strip_y pb_diode $diode_y low] + [strip_y pb_diode $diode_y high]) / 2.0}]
 set long_mid [expr {$long_y - 0.095}]
-foreach {dx y1 y2} [list 14.26 $diode_mid [expr {$vbp_g - 0.04}] 12.88 $diode_mid $long_mid 2.5 $long_mid 9.15] {
-    via 1 [bx $dx] $y1
-    via 1 [bx $dx] $y2
-    vwire metal2 [bx $dx] $y1 $y2
+foreach {x y1 y2} [list [contact_x pb_diode $mbpc_x 1] $diode_mid [expr {$vbp_g - 0.04}] \
+        [contact_x pb_diode $mbpc_x 0] $diode_mid $long_mid [contact_x pb_long $mbpm_x 0] $long_mid 9.15] {
+    via 1 $x $y1
+    via 1 $x $y2
+    vwire metal2 $x $y1 $y2
 }
 
 # run n1 from MPIC to the gate trunk
-stack 1 3 [bx 4.36] $casc_y
-hwire metal3 $casc_y $gate_trunk [bx 4.36]
+set n1_x [contact_x pb_cascode $mpic_x 0]
+stack 1 3 $n1_x $casc_y
+hwire metal3 $casc_y $gate_trunk $n1_x
 
 # draw the bias PMOS well
 rect nwell [bx 1.38] [expr {$long_mid - 0.5 - 0.62}] [bx 20.12] 10.02
@@ -835,19 +856,28 @@ set long_n_y -8.995
 set short_n_g -9.9
 set diode_n_y [expr {$short_n_g - 0.375}]
 set casc_n_y [expr {$short_n_g - 1.125}]
-place nb_long [bx 8.0] $long_n_y
-place nb_long [bx 19.58] $long_n_y
-place nb_diode [bx 12.5] $diode_n_y
-place nb_diode [bx 24.08] $diode_n_y
-place nb_cascode [bx 3.93] $casc_n_y
-place nb_cascode [bx 10.07] $casc_n_y
+# Each replica pair shares its middle node, the diode's source over the long device's drain,
+# and the second pair repeats the first 11.58 um along. MNIC and MNB1C sit with their
+# sources over MNI's and MNB1's drains.
+set input_x [bx 7.0]
+set pair_x [list [bx 12.5] [bx 24.08]]
+set step [contact_x nb_cascode 0 1]
+set mnic_x [expr {[contact_x nb_input $input_x 0] - $step}]
+set mnb1c_x [expr {[contact_x nb_input $input_x 2] + $step}]
+foreach diode_x $pair_x {
+    place nb_long [expr {$diode_x + [contact_x nb_diode 0 1] - [contact_x nb_long 0 1]}] $long_n_y
+    place nb_diode $diode_x $diode_n_y
+}
+place nb_cascode $mnic_x $casc_n_y
+place nb_cascode $mnb1c_x $casc_n_y
 
 # draw the vbn bars
 # Each vbn row gets its own bar, so that the two rows of gate contacts keep their spacing.
 set long_n_g [gate_y nb_long $long_n_y]
 set vbn_g [expr {$long_n_g - 0.04}]
-rect metal1 [bx 0.85] [expr {$long_n_g - 0.16}] [expr {[bx 19.58] + [gate_half nb_long]}] [expr {$long_n_g + 0.08}]
-rect metal1 [expr {[bx 3.93] - [gate_half nb_cascode]}] [expr {$short_n_g - 0.08}] [expr {[bx 24.08] + [gate_half nb_diode]}] [expr {$short_n_g + 0.16}]
+set long_right [expr {[lindex $pair_x 1] + [contact_x nb_diode 0 1] - [contact_x nb_long 0 1]}]
+rect metal1 [bx 0.85] [expr {$long_n_g - 0.16}] [expr {$long_right + [gate_half nb_long]}] [expr {$long_n_g + 0.08}]
+rect metal1 [expr {$mnic_x - [gate_half nb_cascode]}] [expr {$short_n_g - 0.08}] [expr {[lindex $pair_x 1] + [gate_half nb_diode]}] [expr {$short_n_g + 0.16}]
 foreach dx {6.0 16.0 21.0} {
     rect metal1 [bx $dx] [expr {$short_n_g + 0.16}] [bx [expr {$dx + 0.3}]] [expr {$long_n_g - 0.16}]
 }
@@ -855,51 +885,61 @@ foreach dx {6.0 16.0 21.0} {
 # tie long sources to the tap, join tbp2, tbn and the MBNC drain
 set long_n_mid [expr {$long_n_y + 0.095}]
 set diode_n_mid [expr {$diode_n_y - 0.095}]
-foreach dx {2.81 14.39} {
-    vwire metal1 [bx $dx] [strip_y nb_long $long_n_y high] -7.8 0.26
+foreach diode_x $pair_x {
+    set long_x [expr {$diode_x + [contact_x nb_diode 0 1] - [contact_x nb_long 0 1]}]
+    vwire metal1 [contact_x nb_long $long_x 0] [strip_y nb_long $long_n_y high] -7.8 0.26
 }
-foreach {dx y1 y2} [list 13.19 $long_n_mid $diode_n_mid 24.77 $long_n_mid $diode_n_mid 23.39 $diode_n_mid [expr {$short_n_g + 0.04}]] {
-    via 1 [bx $dx] $y1
-    via 1 [bx $dx] $y2
-    vwire metal2 [bx $dx] $y1 $y2
+set mbnc_x [lindex $pair_x 1]
+foreach {x y1 y2} [list [contact_x nb_diode [lindex $pair_x 0] 1] $long_n_mid $diode_n_mid \
+        [contact_x nb_diode $mbnc_x 1] $long_n_mid $diode_n_mid \
+        [contact_x nb_diode $mbnc_x 0] $diode_n_mid [expr {$short_n_g + 0.04}]] {
+    via 1 $x $y1
+    via 1 $x $y2
+    vwire metal2 $x $y1 $y2
 }
 
 # run vbp from MNBPC and n4 from MNIC
-stack 1 3 [bx 11.81] $diode_n_mid
-hwire metal3 $diode_n_mid [bx 0.4] [bx 11.81]
+set vbp_x [contact_x nb_diode [lindex $pair_x 0] 0]
+stack 1 3 $vbp_x $diode_n_mid
+hwire metal3 $diode_n_mid [bx 0.4] $vbp_x
 via 2 [bx 0.4] $diode_n_mid
 set n4_y [expr {[strip_y nb_cascode $casc_n_y low] + 0.2}]
-stack 1 3 [bx 3.24] $n4_y
-hwire metal3 $n4_y $gate_trunk [bx 3.24]
+set n4_x [contact_x nb_cascode $mnic_x 0]
+stack 1 3 $n4_x $n4_y
+hwire metal3 $n4_y $gate_trunk $n4_x
 
 # bring vbn and nbias down to the NMOS rows
 set vbn_drain [expr {[strip_y pb_vbn $vbn_source_y low] + 0.15}]
-via 1 [bx 18.84] $vbn_drain
-vwire metal2 [bx 18.84] $vbn_drain $vbn_g
-via 1 [bx 18.84] $vbn_g
+set vbn_drain_x [contact_x pb_vbn $vbn_x 1]
+via 1 $vbn_drain_x $vbn_drain
+vwire metal2 $vbn_drain_x $vbn_drain $vbn_g
+via 1 $vbn_drain_x $vbn_g
 set nbias_y -11.2
 set nbias_drain [expr {[strip_y pb_cascode $casc_y low] + 0.15}]
-via 1 [bx 16.64] $nbias_drain
-vwire metal2 [bx 16.64] $nbias_drain $nbias_y
-hwire metal2 $nbias_y [bx 10.76] [bx 16.64]
-via 1 [bx 10.76] $nbias_y
-via 1 [bx 16.64] $nbias_y
+set nbias_x [contact_x pb_cascode $mpb1c_x 1]
+set mnb1c_drain [contact_x nb_cascode $mnb1c_x 1]
+via 1 $nbias_x $nbias_drain
+vwire metal2 $nbias_x $nbias_drain $nbias_y
+hwire metal2 $nbias_y $mnb1c_drain $nbias_x
+via 1 $mnb1c_drain $nbias_y
+via 1 $nbias_x $nbias_y
 
 # place MNI and MNB1 on a shared VSS contact
 set input_y -14.775
-place nb_input [bx 7.0] $input_y
+place nb_input $input_x $input_y
 set nbias_g [gate_y nb_input $input_y]
-rect metal1 [expr {[finger_x nb_input [bx 7.0] 0] - [gate_half nb_input]}] [expr {$nbias_g - 0.08}] [bx 10.9] [expr {$nbias_g + 0.16}]
-vwire metal1 [bx 10.76] [strip_y nb_cascode $casc_n_y low] $nbias_g 0.26
+rect metal1 [expr {[finger_x nb_input $input_x 0] - [gate_half nb_input]}] [expr {$nbias_g - 0.08}] [expr {$mnb1c_drain + 0.14}] [expr {$nbias_g + 0.16}]
+vwire metal1 $mnb1c_drain [strip_y nb_cascode $casc_n_y low] $nbias_g 0.26
 set casc_low [expr {[strip_y nb_cascode $casc_n_y low] + 0.15}]
 set input_high [expr {[strip_y nb_input $input_y high] - 0.15}]
-foreach dx {4.62 9.38} {
-    via 1 [bx $dx] $casc_low
-    via 1 [bx $dx] $input_high
-    vwire metal2 [bx $dx] $casc_low $input_high
+foreach k {0 2} {
+    set x [contact_x nb_input $input_x $k]
+    via 1 $x $casc_low
+    via 1 $x $input_high
+    vwire metal2 $x $casc_low $input_high
 }
 tap p [bx 2.0] -17.87 [bx 25.85] -17.37
-vwire metal1 [bx 7.0] [strip_y nb_input $input_y low] -17.37 0.26
+vwire metal1 $input_x [strip_y nb_input $input_y low] -17.37 0.26
 
 # join vbp and vbn to the sense blocks
 vwire metal2 [bx 0.4] $vbp_y [expr {$vbp_g - 0.04}]
