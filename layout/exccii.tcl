@@ -13,10 +13,11 @@ set bus_pitch 0.7
 
 # derive the outer rows and rings from the bus pitch
 # The first bus lies about 0.7 um below the inner rows' contact strips and the outer rows'
-# strips 0.55 um below the last bus, room for the stubs' via pads on either side.
+# strips 0.55 um below the last bus, room for the stubs' via pads on either side. The NMOS
+# channel carries a sixth bus, the cascoded drain of M1.
 set fn_bus_top -3.7
 set fp_bus_top -2.675
-set fn_outer_y [expr {$fn_bus_top - 4 * $bus_pitch - 1.825}]
+set fn_outer_y [expr {$fn_bus_top - 5 * $bus_pitch - 1.825}]
 set fp_outer_y [expr {$fp_bus_top - 4 * $bus_pitch - 1.325}]
 # Each dummy row sits one unit width plus 1.0 um below its outer row, which keeps 0.18 um of
 # poly and metal space to the outer row's gate bar with some margin.
@@ -30,12 +31,17 @@ set fn_ring_y [expr {1.975 - $fn_dummy_y}]
 set fp_ring_y [expr {1.5 - $fp_dummy_y}]
 set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
 
-# place the sensing line trunks
-# The trunks stand 13 um clear of the sense block, which leaves room for the cascodes of the
-# follower drains and their bias beside the NMOS followers.
+# place the drain trunks and their cascodes
+# The trunks stand 13 um clear of the sense block, and the cascodes of the follower drains
+# stand in that room, MC3 nearest the sense block so that each sensing line ends on its own.
 set sense_right 0.0
 set sp_trunk [expr {$sense_right + 14.0}]
 set sp2_trunk [expr {$sp_trunk - 1.0}]
+set n1d_trunk [expr {$sp2_trunk - 1.0}]
+set vcn_x [expr {$sense_right + 2.5}]
+set mc3_x [expr {$sense_right + 5.0}]
+set mc2_x [expr {$sense_right + 8.0}]
+set mc1_x [expr {$sense_right + 9.0}]
 
 # stack the arrays with the cascode gate lines and the x lines between them
 # The x lines leave for the west edge on metal3, 0.7 um apart, and the output lines of the
@@ -291,8 +297,10 @@ proc follower_array {spec} {
 
     # draw the channel buses
     set bus_y {}
-    foreach net $buses index {0 1 2 3 4} {
+    set index 0
+    foreach net $buses {
         dict set bus_y $net [expr {$bus_top - $index * $bus_pitch}]
+        incr index
     }
     set span_left [expr {min([dict get $units 0 0], [dict get $units 1 0]) - $offset - 0.15}]
     set span_right [expr {max([dict get $units 0 [dict get $last 0]], [dict get $units 1 [dict get $last 1]]) + $offset + 0.15}]
@@ -553,12 +561,12 @@ set fn_x [expr {$sp_trunk + 1.5 + $fn_ring_x}]
 set fp_x $fn_x
 
 # draw the NMOS followers M1 to M3
-# The sensing buses run on metal3, a layer above the other buses and the stubs that cross
+# The drain buses run on metal3, a layer above the other buses and the stubs that cross
 # them, which takes about a fifth off each sensing line's wiring capacitance.
 puts "drawing the NMOS followers"
 set fn [follower_array [dict create x $fn_x y $fn_y up fn_up down fn_down pitch $nmos_pitch \
     inner_y -1.75 outer_y $fn_outer_y dummy_y $fn_dummy_y bus_top $fn_bus_top bus_pitch $bus_pitch \
-    buses {X1 sp1 Y sp2 X2} upper {sp1 sp2} drains {bar sp1 sp2} sources {Y X1 X2} \
+    buses {X1 d2 Y d3 X2 n1d} upper {d2 d3} drains {n1d d2 d3} sources {Y X1 X2} \
     tap p ring_x $fn_ring_x ring_y $fn_ring_y]]
 
 # draw the PMOS followers M4 to M6 in the Y well
@@ -602,7 +610,7 @@ set sense_p [sense_block [dict create dir 1 right $sense_right main_y $p_main_y 
         {pm_row10 {VDD r1_p VDD z1p_p VDD sp1_s VDD z1l_p VDD r1_p VDD} sp1 0.0 {0 9} {}
             {{r1_p r1 -6.8} {z1p_p Z1P -3.4} {sp1_s sp1 0.0} {z1l_p Z1L 3.4}}}
     } \
-    cascode pm_cascode casc_y $p_cascode_y gate_line sp2 trunk_x $sp2_trunk]]
+    cascode pm_cascode casc_y $p_cascode_y gate_line sp2 trunk_x $mc3_x]]
 
 puts "drawing the NMOS sense lines"
 set sense_n [sense_block [dict create dir -1 right [expr {$sense_right + 2.1}] main_y $n_main_y supply VSS tap p \
@@ -665,11 +673,11 @@ foreach {net xs} $line_x {
 # join the first sensing lines' bars to their trunks
 # The bar stops short of the end dummy, so a stack on the bar beside the last supply contact
 # takes the line over the dummy on metal3.
-foreach sense [list $sense_p $sense_n] net {sp1 sn1} key {pm_row10 nm_row10} {
+foreach sense [list $sense_p $sense_n] net {sp1 sn1} key {pm_row10 nm_row10} end [list $mc2_x $sp_trunk] {
     set g [expr {[dict get $sense bar_y $net] + ($net eq "sp1" ? -0.04 : 0.04)}]
     set bar_end [contact_x $key [lindex [dict get $sense centres] end] 8]
     stack 1 3 $bar_end $g
-    hwire metal3 $g $bar_end [expr {$sp_trunk + 0.15}]
+    hwire metal3 $g $bar_end [expr {$end + 0.15}]
 }
 
 # run the cascode gate lines out between the arrays
@@ -682,7 +690,7 @@ vwire metal1 1.0 [expr {$vbn_bar - 0.08}] [expr {$vbn_y + 0.15}]
 
 # draw the sensing line trunks
 puts "drawing the sensing line trunks"
-foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] first {sp1 sn1} second {sp2 sn2} \
+foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] first {d2 sn1} second {d3 sn2} \
         bar [list [dict get $sense_p bar_y sp1] [dict get $sense_n bar_y sn1]] {
     set bus_y [dict get $block bus_y]
     lassign [dict get $block span] span_left span_right
@@ -699,6 +707,75 @@ foreach block [list $fn $fp] bx [list $fn_x $fp_x] by [list $fn_y $fp_y] first {
     }
     vwire metal2 $sp2_trunk [expr {$y2 - 0.15}] [expr {2 * $by - $y2 + 0.15}]
 }
+
+# draw the drain cascodes MC1 to MC3
+# MC2 stands above the sensing lines, MC3 and MC1 below them on one gate bar. Each sensing
+# line ends on a middle drain contact, so it carries one drain strip and no follower drain.
+puts "drawing the drain cascodes"
+device nc_x1 sg13_hv_nmos {w 6.5 l 0.5 nf 2 topc 1 botc 0}
+device nc_x2 sg13_hv_nmos {w 8 l 0.5 nf 2 topc 0 botc 1}
+device nc_n1 sg13_hv_nmos {w 7 l 0.5 nf 1 topc 0 botc 1}
+set sp1_y [expr {[dict get $sense_p bar_y sp1] - 0.04}]
+set sp2_y [expr {[dict get $sense_p bar_y q2] - 0.66}]
+# Each diffusion keeps 0.7 um from the sensing line next to it, room for the drain's via pads.
+set mc2_y [expr {$sp1_y + 0.7 + 0.095 + 3.25}]
+set mc3_y [expr {$sp2_y - 0.7 - 0.095 - 4.0}]
+set mc1_y [expr {$mc3_y - 0.5}]
+place nc_x1 $mc2_x $mc2_y
+place nc_x2 $mc3_x $mc3_y
+place nc_n1 $mc1_x $mc1_y
+
+# join the sensing lines to the middle drains
+vwire metal1 $mc2_x $sp1_y [strip_y nc_x1 $mc2_y low] 0.26
+stack 1 3 $mc2_x $sp1_y
+vwire metal1 $mc3_x [strip_y nc_x2 $mc3_y high] $sp2_y 0.26
+stack 1 3 $mc3_x $sp2_y
+
+# join the outer sources to the d2 and d3 trunks on metal3
+set d2_y [expr {[strip_y nc_x1 $mc2_y low] + 0.5}]
+set d3_y [expr {[strip_y nc_x2 $mc3_y high] - 0.5}]
+foreach k {0 2} {
+    stack 1 3 [contact_x nc_x1 $mc2_x $k] $d2_y
+    stack 1 3 [contact_x nc_x2 $mc3_x $k] $d3_y
+}
+hwire metal3 $d2_y [expr {[contact_x nc_x1 $mc2_x 0] - 0.15}] [expr {$sp_trunk + 0.15}]
+hwire metal3 $d3_y [expr {[contact_x nc_x2 $mc3_x 0] - 0.15}] [expr {$sp2_trunk + 0.15}]
+via 2 $sp2_trunk $d3_y
+
+# run the n1d buses to a trunk and MC1's source
+set n1d_bus [dict get $fn bus_y n1d]
+lassign [dict get $fn span] span_left span_right
+foreach yb [list [expr {$fn_y + $n1d_bus}] [expr {$fn_y - $n1d_bus}]] end [list [expr {$fn_x + $span_left}] [expr {$fn_x - $span_right}]] {
+    hwire metal2 $yb [expr {$n1d_trunk - 0.15}] $end
+}
+vwire metal2 $n1d_trunk [expr {$fn_y + $n1d_bus - 0.15}] [expr {$fn_y - $n1d_bus + 0.15}]
+set n1d_y [expr {$mc1_y + 0.095}]
+via 1 [contact_x nc_n1 $mc1_x 1] $n1d_y
+hwire metal2 $n1d_y [contact_x nc_n1 $mc1_x 1] $n1d_trunk
+
+# run MC1's drain to the west end of the lower outer gate bar
+set n1_bar [expr {$fn_y + [dict get $fn bar_y 0] - 0.04}]
+set n1_end [expr {$fn_x + [dict get $fn units 0 0] - [gate_half fn_down] + 0.15}]
+set n1_top [expr {[strip_y nc_n1 $mc1_y high] - 0.15}]
+set mc1_drain [contact_x nc_n1 $mc1_x 0]
+via 1 $mc1_drain $n1_top
+vwire metal2 $mc1_drain $n1_top $n1_bar
+hwire metal2 $n1_bar [expr {$mc1_drain - 0.15}] $n1_end
+via 1 $n1_end $n1_bar
+
+# draw the VCN bars and run VCN to the west edge
+# The line runs one pitch below the last cross line of the output channel.
+set vcn_y [expr {[dict get $z_line q2] + 0.9}]
+set top_bar [gate_y nc_x1 $mc2_y]
+set low_bar [gate_y nc_x2 $mc3_y]
+gate_bar nc_x1 $mc2_y [expr {$vcn_x - 0.15}] [expr {[finger_x nc_x1 $mc2_x 1] + [gate_half nc_x1]}]
+gate_bar nc_x2 $mc3_y [expr {$vcn_x - 0.15}] [expr {[finger_x nc_n1 $mc1_x 0] + [gate_half nc_n1]}]
+via 1 $vcn_x [expr {$top_bar + 0.04}]
+via 1 $vcn_x [expr {$low_bar - 0.04}]
+vwire metal2 $vcn_x $vcn_y [expr {$top_bar + 0.19}]
+via 2 $vcn_x $vcn_y
+hwire metal3 $vcn_y $left_edge [expr {$vcn_x + 0.15}]
+dict set port_at VCN [list metal3 $left_edge [expr {$vcn_y - 0.15}] [expr {$left_edge + 0.6}] [expr {$vcn_y + 0.15}]]
 
 # draw the x, y and gate trunks
 puts "drawing the terminal trunks"
@@ -1009,7 +1086,7 @@ foreach key [array names cell_of] {
 
 # label the ports
 set number 1
-foreach net {VDD VSS Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET} {
+foreach net {VDD VSS Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET VCN} {
     lassign [dict get $port_at $net] layer x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
