@@ -139,6 +139,16 @@ proc device {key kind params} {
     check_device $key [dict get {sg13_hv_nmos hvndiff sg13_hv_pmos hvpdiff} $kind]
 }
 
+# generate a resistor or capacitor once
+proc passive {key kind params} {
+    global cell_of
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind scratch_$key {*}[dict merge [sg13g2::${kind}_defaults] {doports 0} $params]
+    set cell_of($key) [instance list celldef scratch_$key]
+    select cell scratch_$key
+    delete
+}
+
 # The wiring follows the generator's spacing rules, written out in the geometry procs below,
 # so the diffusion and gate contact of every generated cell are checked against them.
 proc check_device {key diffusion} {
@@ -864,7 +874,27 @@ set vbn_x [expr {[contact_x pb_iset $iset_x 4] + 0.15 + 0.9 + [contact_x pb_vbn 
 place pb_iset $iset_x $iset_y
 place pb_vbn $vbn_x $vbn_source_y
 set iset_g [gate_y pb_iset $iset_y]
-rect metal1 [expr {[finger_x pb_iset $iset_x 0] - [gate_half pb_iset]}] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]
+
+# cut the ISET bar into MPI, MPS and MPB1 pieces
+# MPI, MPB1 and MPBN take their gates from the filtered iset_f and MPS from ISET. The kit gives
+# each finger its own gate contact, so the bar is cut between fingers 0 and 1 and 2 and 3. The
+# MPB1 piece runs east over MPBN to the iset_f riser, 2.4 um clear of the VSS strap at bx 25.6.
+set iset_half [gate_half pb_iset]
+set filter_riser [bx 28.0]
+foreach {first last x2} [list 0 0 "" 1 2 "" 3 3 [expr {$filter_riser + 0.15}]] {
+    set x1 [expr {[finger_x pb_iset $iset_x $first] - $iset_half}]
+    if {$x2 eq ""} {
+        set x2 [expr {[finger_x pb_iset $iset_x $last] + $iset_half}]
+    }
+    rect metal1 $x1 [expr {$iset_g - 0.16}] $x2 [expr {$iset_g + 0.08}]
+}
+
+# join the iset_f pieces over the MPS piece
+set hop_y [expr {$iset_g - 0.04}]
+foreach k {0 3} {
+    stack 1 3 [finger_x pb_iset $iset_x $k] $hop_y
+}
+hwire metal3 $hop_y [finger_x pb_iset $iset_x 0] [finger_x pb_iset $iset_x 3]
 tap n [bx 2.0] 8.9 [bx 19.5] 9.4
 foreach k {1 3} {
     vwire metal1 [contact_x pb_iset $iset_x $k] [strip_y pb_iset $iset_y high] 8.9 0.26
@@ -908,6 +938,12 @@ foreach k {0 2 4} {
 foreach k {0 2} {
     vwire metal1 [contact_x pb_iset_cascode $iset_x $k] [strip_y pb_cascode $casc_y high] $iset_g 0.26
 }
+
+# take ISET from the east MPSC drain link to metal3
+# The ISET line runs between MPSC's drain strip (top at -0.675) and the iset_f hop.
+set iset_line -0.45
+set iset_link [contact_x pb_iset_cascode $iset_x 2]
+stack 1 3 $iset_link $iset_line
 
 # join MBPC to vbp, tbp to MBPM, MBPM to the tap
 set diode_mid [expr {([strip_y pb_diode $diode_y low] + [strip_y pb_diode $diode_y high]) / 2.0}]
@@ -1046,6 +1082,71 @@ vwire metal1 [bx 25.6] $vss_rail -7.8 0.5
 hwire metal1 -8.0 [expr {$fn_x + $fn_ring_x + 0.4}] [bx 1.6] 0.4
 dict set port_at VDD [list metal1 $west [expr {$vdd_rail - 0.3}] [expr {$west + 2.0}] [expr {$vdd_rail + 0.3}]]
 
+# place the ISET gate filter east of the bias rows
+# Eight 25 um rhigh strips in series make the 200 um resistor, ISET on strip 0 and iset_f on
+# strip 7, both at the west ends. The 26 um cap_cmim lies below them with its top plate on
+# iset_f and its Metal5 bottom plate on VDD.
+puts "drawing the ISET filter"
+set strip_length 25.0
+set strip_count 8
+set strip_pitch 1.6
+passive filter_strip rhigh [list w 0.5 l $strip_length bar 0 guard 0]
+passive filter_cap cap_cmim {w 26 l 26 wmax 75 lmax 75}
+# The generator puts each strip's end contact 0.28 um beyond the body.
+set strip_end [expr {$strip_length / 2.0 + 0.28}]
+# The strips' west pads stand 1 um east of the iset_f riser, clear of its metal2.
+set strip_west [expr {$filter_riser + 1.0}]
+set strip_x [expr {$strip_west + $strip_end}]
+set strip_east [expr {$strip_x + $strip_end}]
+for {set k 0} {$k < $strip_count} {incr k} {
+    place filter_strip $strip_x [expr {$iset_line + $k * $strip_pitch}] 90
+}
+
+# join the strips end to end
+for {set k 0} {$k < $strip_count - 1} {incr k} {
+    set x [expr {$k % 2 ? $strip_west : $strip_east}]
+    set y [expr {$iset_line + $k * $strip_pitch}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + $strip_pitch + 0.185}]
+}
+
+# place the cap below the strips
+# Its Metal5 plate (the generator's 26 um plus 0.6 um each side) keeps 2 um below the iset_f
+# landing pad, which sits 1.75 um below strip 0.
+set plate_half [expr {26.0 / 2.0 + 0.6}]
+set landing_y [expr {$iset_line - 1.75}]
+set cap_x $strip_x
+set cap_y [expr {$landing_y - 0.7 - 2.0 - $plate_half}]
+place filter_cap $cap_x $cap_y
+set east_edge [expr {$cap_x + $plate_half}]
+
+# run ISET from MPSC to strip 0 and on to the east edge
+# Strip 0's west pad gets a 0.5 um metal2 pad to meet the metal2 minimum area.
+hwire metal3 $iset_line [expr {$iset_link - 0.15}] $east_edge
+via 2 $strip_west $iset_line
+vwire metal2 $strip_west [expr {$iset_line - 0.25}] [expr {$iset_line + 0.25}] 0.36
+
+# run iset_f from the MPB1 piece to strip 7 and the landing pad
+set strip_top [expr {$iset_line + ($strip_count - 1) * $strip_pitch}]
+# The landing pad and the VDD riser stand 10 um either side of the cap centre, inside its
+# 25.6 um top plate contact.
+set landing_x [expr {$cap_x - 10.0}]
+via 1 $filter_riser $hop_y
+vwire metal2 $filter_riser [expr {$landing_y - 0.15}] [expr {$strip_top + 0.15}]
+hwire metal2 $strip_top $filter_riser $strip_west
+hwire metal2 $landing_y $filter_riser [expr {$landing_x + 0.15}]
+stack 2 5 $landing_x $landing_y
+
+# take the top plate up to the landing pad over TopMetal1
+rect metal5 [expr {$landing_x - 0.7}] [expr {$landing_y - 0.7}] [expr {$landing_x + 0.7}] [expr {$landing_y + 0.7}]
+rect via5 [expr {$landing_x - 0.5}] [expr {$landing_y - 0.5}] [expr {$landing_x + 0.5}] [expr {$landing_y + 0.5}]
+rect metal6 [expr {$landing_x - 1.0}] [expr {$cap_y + 5.0}] [expr {$landing_x + 1.0}] [expr {$landing_y + 1.0}]
+
+# take the bottom plate up to the VDD rail
+set plate_riser [expr {$cap_x + 10.0}]
+hwire metal1 $vdd_rail [bx 19.2] [expr {$plate_riser + 0.3}] 0.6
+stack 1 5 $plate_riser $vdd_rail
+rect metal5 [expr {$plate_riser - 0.7}] [expr {$cap_y + 5.0}] [expr {$plate_riser + 0.7}] [expr {$vdd_rail + 0.15}]
+
 # run a VSS line between the node pins and the output copies' pins
 set vss_y [dict get $z_line VSS]
 set vss_drop [expr {$west + 0.3}]
@@ -1054,7 +1155,7 @@ via 2 $vss_drop $vss_y
 vwire metal2 $vss_drop $vss_rail $vss_y
 via 1 $vss_drop $vss_rail
 dict set port_at VSS [list metal3 $left_edge [expr {$vss_y - 0.15}] [expr {$left_edge + 0.6}] [expr {$vss_y + 0.15}]]
-dict set port_at ISET [list metal1 [bx 26.0] [expr {$iset_g - 0.16}] [bx 27.0] [expr {$iset_g + 0.08}]]
+dict set port_at ISET [list metal3 [expr {$east_edge - 0.6}] [expr {$iset_line - 0.15}] $east_edge [expr {$iset_line + 0.15}]]
 
 # shield the followers, buses and sensing lines with a VSS plate
 # The plate is cut into bands 0.8 um apart, because Metal4 wider than 30 um needs slits.
@@ -1100,22 +1201,33 @@ puts "exccii bbox (um): [box values]"
 save exccii
 gds write exccii_magic.gds
 
-# add nofill markers over the block
+# add nofill markers over the block, and the rhigh implant layers
+# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0). Both are copied from the pSD that
+# covers the resistor, and EXTBlock also covers its SalBlock, as the kit's own cell draws them.
 # Magic reads the kit's Activ marker (1/23) onto its active plane, where it takes the
-# diffusion out of the extraction, so that marker keeps 1 um off every active shape.
+# diffusion and the rhigh bodies out of the extraction, so that marker keeps 1 um off every
+# active shape and resistor body.
 set marker_script {
 import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 top = layout.top_cell()
+def region(layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
 block = db.Region(top.bbox())
-active = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).sized(round(1.0 / layout.dbu))
+body = region(128)
+active = (region(1) + body).sized(round(1.0 / layout.dbu))
 top.shapes(layout.layer(1, 23)).insert(block - active)
 for layer in (5, 8, 10, 30, 50, 67, 126, 134):
     top.shapes(layout.layer(layer, 23)).insert(block)
+psd = region(14).interacting(body)
+extblock = (psd + region(28).interacting(body)).merged()
+top.shapes(layout.layer(7, 0)).insert(psd)
+top.shapes(layout.layer(111, 0)).insert(extblock)
 layout.write(sys.argv[2])
 print("added nofill markers on Activ, GatPoly, Metal1 to Metal5 and both top metals")
+print(f"added nSD and EXTBlock over {body.count()} rhigh bodies")
 }
 puts [exec python3 -c $marker_script exccii_magic.gds exccii.gds]
 puts "wrote build/layout/exccii.mag and build/layout/exccii.gds"

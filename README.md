@@ -192,7 +192,7 @@ runs the project's measurements of LU.b and the wide-line spacing rules
 
 | block | size (um) | notes |
 |---|---|---|
-| exccii | 158.4 x 57.6 | M1 to M3 and M4 to M6 as 14 : 26 : 32 half units in point-symmetric arrays with a dummy row outside each outer row, the PMOS followers in their own well on Y, a substrate ring around the NMOS, a VSS Metal4 plate over the followers, buses and sensing lines, end dummies on every sense mirror row with its diode in the middle, the pins of node A and node B together on the west edge (Z2N, Z1N, X1, Y, X2, Z1P), then VSS, Z1L and Z2P, and nofill markers over the block |
+| exccii | 186.8 x 59.0 | M1 to M3 and M4 to M6 as 14 : 26 : 32 half units in point-symmetric arrays with a dummy row outside each outer row, the PMOS followers in their own well on Y, a substrate ring around the NMOS, a VSS Metal4 plate over the followers, buses and sensing lines, end dummies on every sense mirror row with its diode in the middle, the pins of node A and node B together on the west edge (Z2N, Z1N, X1, Y, X2, Z1P), then VSS, Z1L and Z2P, the ISET gate filter on the east edge (eight 25 um rhigh strips in series over a 26 um cap_cmim, its bottom plate on VDD) with the ISET pin beside it, and nofill markers over the block |
 | tdac | 175.4 x 177.4 | 83 units in one common-centroid array with dummies, the pedestal units in a second array, switches and inverters along the top edge |
 | cfilt | 290.8 x 156.6 | eight 68.7 um cap_cmim units in ABBA / BAAB, bottom plates on one Metal5 sheet |
 

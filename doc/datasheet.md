@@ -180,7 +180,7 @@ missed a row there.
 
 | block | size (um) | |
 |---|---|---|
-| exccii | 158.4 x 57.6 | ![exccii](exccii_layout.png) |
+| exccii | 186.8 x 59.0 | ![exccii](exccii_layout.png) |
 | tdac | 175.4 x 177.4 | ![tdac](tdac_layout.png) |
 | cfilt | 290.8 x 156.6 | ![cfilt](cfilt_layout.png) |
 
