@@ -70,9 +70,12 @@ every code it has read. Each phase is taken within 180 degrees of the target, so
 past -180 degrees is not mistaken for one near +180.
 
 The tester's source must present 2.0 pF at IIN, as the photodiode does, and LPO is read into
-1 kOhm with 2 pF. Without `--lag-deg` the trim aims 6.70 degrees below -90, which is the lag
-measured into that tester load at tt by the trim bench on the extracted core (6.73 degrees on the
-present layout). A lag outside 0 to 20 degrees is refused.
+1 kOhm with 2 pF. Without `--lag-deg` the trim aims 5.25 degrees below -90. The trim bench
+measures 5.67 degrees of lag into that tester load at tt on the extracted core (5.56 at ss_cold
+and 5.88 at ff_hot), so the default aims about 0.4 % above 1.00 MHz. The cold, the low supply
+and negative input DC pull f0 further from the trim point than heat, high supply and positive
+DC push it, and the higher aim centres the field window at ss. A lag outside 0 to 20 degrees is
+refused.
 To trim a part from recorded files, run
 
 ```

@@ -58,7 +58,8 @@ Each part is trimmed once, at 27 C, by `inspilo/trim.py`. The tester drives IIN 
 tone of 0.5 uA peak on 0.7 uA of DC through a source of 2.0 pF, as the photodiode presents, and
 records the input and the LPO current into 1 kOhm with 2 pF. For each code it asks for, the trim
 fits the phase of LPO against the input and searches for -90 degrees less the lag from x1 to the
-LPO pin, 6.70 degrees by default. The search reads both end codes first, bisects, then reads the
+LPO pin, 5.25 degrees by default (0.4 degrees less than the lag measured at tt, to centre the
+field window). The search reads both end codes first, bisects, then reads the
 code on each side of the final pair and keeps the nearest. A part whose phase does not rise with
 the code, or where no code brackets the target, is refused with exit status 4. A missing or
 garbled record, a record with no tone on its input, and a record set whose end codes read about
@@ -66,7 +67,7 @@ garbled record, a record with no tone on its input, and a record set whose end c
 case the message names the channel whose DC sign is against the format below (LPO or IIN).
 
 ```
-python3 -m inspilo.trim RECORD_DIR [--lag-deg 6.70]
+python3 -m inspilo.trim RECORD_DIR [--lag-deg 5.25]
 ```
 
 `RECORD_DIR` holds one file `code_NN.csv` for each code that the trim asks for (two digits, 00
