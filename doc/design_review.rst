@@ -365,7 +365,7 @@ after them.
      - serious
      - The trim bench trims at 27 C and 3.3 V and judges at the corner and over -40 to 85 C
        and 3.0 to 3.6 V. The DAC adds a share of ISET made from the IREF diode's VGS over rppd
-       by a loop of its own ({F_D1}).
+       by a loop of its own (the 27 C code stays within -0.56 to +0.41 % of its 27 C figure from -40 to 85 C at every process corner, ``make drift`` on the extracted core).
      - trim at all (f0_trimmed, f0_field), tdac_loop and tdac_startup in the tdac configuration
    * - D2
      - f0 follows the supply by 1.2 to 1.6 % either way, because the followers' VDS moves with
@@ -373,13 +373,13 @@ after them.
      - serious
      - M1, M2 and M3 are cascoded at one current density from the mid-rail tap, so the NMOS
        followers share one VDS at every supply. The PMOS half stays, and the aim of +-0.4 % is
-       missed ({F_D2}, ``doc/failures/follower-supply-term.md``).
+       missed (-0.80 to +0.76 % from 3.0 to 3.6 V at 27 C at every process corner, ``make drift``, ``doc/failures/follower-supply-term.md``).
      - trim at all (f0_field at 3.0 and 3.6 V), margin and margin_crossings
    * - D3
      - Supply rejection met 50 nA only because two paths inside exccii cancelled.
      - serious
      - The cascodes take the follower drains off the sensing lines, the ISET receiver's mirror
-       gates are filtered to VDD, and vmid has a second RC section ({F_D3}).
+       gates are filtered to VDD, and vmid has a second RC section (the psr bench at tt on the extracted core reads 1.96 nA for the whole macro, and 5.08, 0.18, 1.71 and 4.41 nA with the supply tone on exccii, tdac, vmid and iout alone, 11.4 nA in a straight sum).
      - psr at all with each block's supply alone, psr_mismatch
    * - D4
      - The bench's IREF source was a 50 MOhm shunt to VSS that takes 1.6 to 2.2 % of IREF.

@@ -14,9 +14,9 @@ The conveyor and biquad follow M. Kumngern, F. Khateb, T. Kulej and S. Tooprakai
 ```
    IREF (PTAT, 1 uA)   D0..D4
         |                |
-   +----v----------------v----+  ISET = (36 + code) IREF/16   +--------+
-   | tdac: base + 5-bit DAC   |------------------+            |  vmid  |  9/20 VDD divider,
-   |       LPO and BPO sinks  |---+ IB1 IB2      |            +---+----+  60 pF cap_cmim
+   +----v----------------v----+  ISET                          +--------+
+   | tdac: base + 5-bit DAC   |------------------+            |  vmid  |  9/20 VDD divider in
+   |       LPO and BPO sinks  |---+ IB1 IB2      |            +---+----+  two RC sections
    +--------------------------+   |              |                |
                                   |        +-----v----------------v-----+
    photodiode ---> IIN (node B) ---------->| X2         exccii        Y |
@@ -31,6 +31,11 @@ The conveyor and biquad follow M. Kumngern, F. Khateb, T. Kulej and S. Tooprakai
    cfilt: C1 on node A, C2 on node B (28.4 pF each)
 ```
 
+The DAC sets ISET = (35 + code) (IREF + ISHARE) / 18, where ISHARE, about IREF / 9.4 at 27 C,
+is the IREF diode's VGS forced across an rppd resistor and does not scale with absolute
+temperature. It offsets the followers' own temperature law, so that the code trimmed at 27 C
+holds f0 from -40 to 85 C.
+
 Node A holds x1, C1 and the z1- and z2- outputs, so it integrates the x2 current. Node B is
 the input pin and holds x2, C2, the photodiode and the z1+ output. The x2 current is the
 band-pass response and the x1 current the low-pass response. A z+ output draws its x current
@@ -40,10 +45,10 @@ output mirror never runs dry.
 
 | block | source | what it is |
 |---|---|---|
-| exccii | `xschem/exccii.sch`, drawn by `layout/exccii.tcl` | M1 to M6 translinear follower (M1 to M3 at L = 2 um, PMOS wells on Y) in common centroid, cascoded z copies, cascode bias fed ISET/8 through replica cascodes on long triode devices |
-| tdac | `xschem/tdac.sch`, typed out by `xschem/gen/tdac.py`, drawn by `layout/tdac.tcl` | IREF diode with rhigh and cap_cmim gate filter, 36-unit base plus a 5-bit current-steering DAC, pedestal sinks |
+| exccii | `xschem/exccii.sch`, drawn by `layout/exccii.tcl` | M1 to M6 translinear follower (M1 to M3 at L = 2 um, PMOS wells on Y) in common centroid, M1 to M3 drain cascodes on the mid-rail tap at 0.85 VDD, cascoded z copies, cascode bias fed ISET/8 through replica cascodes on long triode devices, ISET receiver gates filtered to VDD (544 kOhm, 1.0 pF) |
+| tdac | `xschem/tdac.sch`, drawn by `layout/tdac.tcl` | IREF diode with rhigh and cap_cmim gate filter, a share of ISET from the IREF diode's VGS forced across rppd by a small loop, 35-unit base plus a 5-bit current-steering DAC, pedestal sinks |
 | cfilt | `xschem/cfilt.sch`, drawn by `layout/cfilt.tcl` | C1 and C2 as four cap_cmim units each in an ABBA / BAAB common centroid |
-| vmid | `xschem/vmid.sch` | rhigh divider at 9/20 of VDD, 327 kOhm Thevenin, 60 pF |
+| vmid | `xschem/vmid.sch` | rhigh divider at 9/20 of VDD, 327 kOhm Thevenin, in two RC sections on 13 cap_cmim units, its upper tap (0.85 VDD) biasing exccii's drain cascodes |
 | iout | `xschem/iout.sch`, typed out by `xschem/gen/iout.py` | common-gate input held near 1.5 V into a cascoded PMOS mirror |
 | inspilo | `spice/inspilo.spice` | top level, with the estimated wire load of each net |
 
@@ -209,10 +214,11 @@ on the pending list.
 
 | command | what it does |
 |---|---|
-| `make demo` | installs the Python packages, netlists the leaves and plots the BPO and LPO responses at tt to `doc/response.png` |
+| `make demo` | installs the Python packages, netlists the leaves and plots the BPO and LPO responses at tt to `build/response.png` |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/inspilo.osdi` |
 | `make extracted` | extracts the drawn blocks through the sign-off into `build/extracted/` |
-| `make drift` | f0 of the 27 C code at -40, 27 and 85 C at every process corner, on the extracted core, into `doc/drift.md` |
+| `make drift` | f0 of the code trimmed at 27 C and 3.3 V over -40, 27 and 85 C and 3.0, 3.3 and 3.6 V at every process corner, on the extracted core, into `doc/drift.md` |
+| `make inversion` | gm UT / I, gms UT / I and overdrive of every follower, cascode and sensing-line device at tt and ss_cold, into `doc/inversion.md` |
 | `make model-records` | the trim over all 32 codes and f0 of the 27 C code from -40 to 85 C in 5 C steps, on the model, into `doc/model_records.md` |
 | `make datasheet` | the datasheet's plots from the extracted core and the model records |
 | `make schematic-png` | prints `xschem/exccii.sch` to `doc/exccii_schematic.png` (needs Debian's xvfb and xauth) |
@@ -224,7 +230,7 @@ on the pending list.
 with `signoff sim signoff/inspilo.toml BENCH --corner tt`. The benches are in `benches/`, each
 a plain ngspice deck that prints `name = number`. The trim bench (`benches/trim_bench.py`) runs
 the production trim on the transistor-level macro through the sign-off's netlist. After you edit
-`xschem/gen/*.py`, run `make schematics` to type out the schematics again.
+`xschem/gen/iout.py`, run `make schematics` to type out the iout schematic again.
 
 ## Design records
 

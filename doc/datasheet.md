@@ -149,7 +149,9 @@ band-pass peak lies nearest 1.00 MHz with 0.5 uA of input DC (1 uA for THD).
 
 ## Trim over every code and drift
 
-The Verilog-A model (`model/inspilo.va`) stands for the macro in records too long for the sign-off.
+The model records in this section were made on the core before the ISET share and the follower
+cascodes, and `make model-records` has not been run on the present core. The Verilog-A model
+(`model/inspilo.va`) stands for the macro in records too long for the sign-off.
 Its parameters are fitted at each corner from the exccii, tdac and cfilt block benches on their
 extracted layouts, and it agrees with the transistors on f0 within 0.82 % at mid code.
 `make model-records` trims it over all 32 codes at every corner and sweeps the 27 C code over
@@ -165,26 +167,28 @@ of Rx and no lag of its own in the output stage. Code 0 to code 31 spans 769 to 
 falls 3.0 %, 3.8 % and 2.2 % from 27 C to -40 C and rises 1.3 %, 1.7 % and 0.9 % to 85 C at the
 three process corners, with f0 rising monotonically with temperature.
 
-A part is trimmed at 27 C only, so f0 moves with temperature afterwards. On the extracted core
-(`make drift`, transistors at 0.7 uA of input DC), the code trimmed at 27 C gives:
+A part is trimmed once, at 27 C and 3.3 V, and then runs at every temperature and supply. On
+the extracted core (`make drift`, transistors at 0.7 uA of input DC, `doc/drift.md`), the code
+whose BPO peak lies nearest 1.00 MHz at 27 C and 3.3 V moves as follows.
 
-| corner | code | f0 at -40 C (kHz) | f0 at 27 C (kHz) | f0 at 85 C (kHz) | drift to -40 C (%) | drift to 85 C (%) |
-|---|---|---|---|---|---|---|
-| tt | 14 | 973.9 | 1002.9 | 1015.1 | -2.89 | +1.22 |
-| ss_cold | 22 | 962.6 | 999.0 | 1015.2 | -3.65 | +1.62 |
-| ff_hot | 6 | 973.2 | 993.5 | 1001.3 | -2.05 | +0.79 |
+| corner | code | f0 at 27 C, 3.3 V (kHz) | -40 C | 85 C | 3.0 V | 3.6 V | worst of all nine |
+|---|---|---|---|---|---|---|---|
+| tt | 15 | 998.5 | -0.11 % | -0.51 % | -0.75 % | +0.74 % | -1.14 % |
+| ss | 22 | 995.5 | -0.56 % | -0.30 % | -0.80 % | +0.73 % | -1.54 % |
+| ff | 8 | 992.8 | +0.41 % | -0.75 % | -0.74 % | +0.76 % | +1.37 % |
 
-The worst figure is 962.6 kHz at slow process and -40 C, 3.65 % below the 27 C figure and
-below the 970 kHz that f0_trimmed allows, while 85 C stays within +1.62 %. The cause is in the
-conveyor's followers. ISET is PTAT, so Rx would stay flat if Rx were UT / (2 k ISET) with a fixed
-k. The followers' k moves with temperature instead: at the same PTAT ISET the exccii block
-bench at tt reads Rx1 at code 16 2.8 % higher at -40 C than at 27 C (5.716 against
-5.562 kOhm) and 1.1 % lower at 85 C. The DAC's ISET at code 16 sits 0.6 % below the PTAT ratio
-at -40 C and adds to it. C1 and C2 move by less than 0.03 % over the range. The f0_trimmed row
-is met at every corner because each corner is trimmed at its own temperature; a part trimmed
-at 27 C and run at -40 C on slow silicon is not.
+The temperature columns are at 3.3 V and the supply columns at 27 C. Temperature stays within
+0.8 % because the DAC adds a share of ISET that does not scale with absolute temperature, which
+offsets the followers' own law (Rx1 at the same PTAT ISET rises 2.8 to 3.4 % from 27 C to
+-40 C). The supply term comes from the PMOS followers: the x terminals sit on Y at 0.45 VDD, so
+M5 and M6 see their VSD move with the supply while M4's does not. The NMOS followers share one
+VDS with their diode through drain cascodes, so their share of the supply term is removed
+(`doc/failures/follower-supply-term.md`). Input DC moves f0 by a further -0.4 to +0.8 % between
+-1 and +1 uA against 0 uA (trim bench at ss_cold, 27 C, 3.3 V).
 
-The model records below show the same trend in 5 C steps.
+The model records below are from the earlier core, which had no ISET share, and show its trend
+in 5 C steps.
+
 
 ![f0 against temperature](plot_f0_temperature.png)
 
