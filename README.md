@@ -112,59 +112,63 @@ f0 is read at the peak of the BPO response, and Q is f0 divided by the -3 dB ban
 
 ## Results
 
-The figures below come from `signoff sim` runs of every bench at tt, ss_cold and ff_hot with
-exccii, tdac and cfilt as their extracted layouts (capacitance only, the layout keys of the three
-blocks in `signoff/inspilo.toml`), vmid and iout as schematics with the kit's junction areas, and
-the top level's estimated wire loads. Where a bench reports several values,
-every one is judged. The trim rows are taken after the production trim, with the part judged at
--1, 0 and +1 uA of input DC. The datasheet (`doc/datasheet.md`) gives the same figures with its
-plots.
+The figures below come from one `signoff run signoff/inspilo.toml` on a clean clone, at tt,
+ss_cold and ff_hot, with exccii, tdac and cfilt as their extracted layouts (capacitance only, the
+layout keys of the three blocks in `signoff/inspilo.toml`), vmid and iout as schematics with the
+kit's junction areas, and the top level's estimated wire loads. Where a bench reports several
+values, every one is judged. A part is trimmed once, at 27 C and 3.3 V, and the trim rows judge
+that code at the corner's own temperature and supply with -1, 0 and +1 uA of input DC. The
+datasheet (`doc/datasheet.md`) gives the same figures.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_trimmed (kHz) | 970 to 1030 | 995.6, 997.8, 1005.9 | 990.6, 994.0, 1003.4 | 994.2, 996.3, 1004.4 | met |
-| range_low, f0 at code 2 (kHz) | at most 1000 | 804.3 | 690.9 | 921.9 | met |
-| range_high, f0 at code 29 (kHz) | at least 1000 | 1226.3 | 1046.9 | 1407.7 | met |
-| q_trimmed | 0.9 to 1.1 | 1.008, 1.009, 1.017 | 0.998, 1.000, 1.009 | 1.022, 1.022, 1.030 | met |
-| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.979 to 1.059 | | | met |
-| thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.27, 0.07 | 0.29, 0.08 | 0.28, 0.07 | met |
-| psr, input-referred (nA peak) | at most 50 | 34.0 | 36.0 | 30.4 | met |
-| noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.09 | 7.40 | 8.43 | met |
-| idd (uA) | at most 100 | 68.7 | 57.6 | 78.4 | met |
-| pilot_tt (dB) | -1 to +1 | +0.01 | | | met |
-| pilot (dB) | -2 to +1 | +0.01 | -0.20 | -0.42 | met |
-| step_ringing | at most 1 | 0.021 | 0.022 | 0.019 | met |
-| model_f0 (%) | at most 2 | 0.64 | 0.48 | 0.82 | met |
-| margin, own row (V) | at least 0.05 | 0.077 | 0.069 | 0.059 | met, also at both ends of temperature and supply |
-| startup_vmid, own row | 0.44 to 0.46 | 0.450 | 0.446 | 0.450 | met, also at ff, -40 C, 3.6 V |
-| f0_trimmed_fine, stretch (kHz) | 985 to 1015 | as f0_trimmed | | | met |
-| dynamic_range, stretch (dB) | at least 45 | 44.85 | 45.63 | 44.49 | missed at tt and ff_hot |
+| f0_trimmed (kHz) | 970 to 1030 | 990.0, 992.9, 1001.8 | 981.3, 986.1, 997.0 | 1002.4, 1004.9, 1013.5 | met |
+| f0_field, own row (kHz), 27 points | 970 to 1030 | 976.5 to 1010.9 | 981.3 to 1019.0 | 989.4 to 1029.8 | met |
+| range_low, f0 at code 2 (kHz) | at most 1000 | 782.4 | 698.0 | 875.5 | met |
+| range_high, f0 at code 29 (kHz) | at least 1000 | 1208.2 | 1067.5 | 1356.9 | met |
+| q_trimmed | 0.9 to 1.1 | 0.987, 0.989, 0.998 | 0.979, 0.983, 0.993 | 0.998, 0.999, 1.008 | met |
+| q_field, own row, 27 points | 0.9 to 1.1 | 0.985 to 1.004 | 0.978 to 0.994 | 0.995 to 1.015 | met |
+| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.931 to 1.032 | | | met |
+| thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.29, 0.07 | 0.33, 0.10 | 0.30, 0.08 | met |
+| psr, input-referred (nA peak) | at most 50 | 1.96 | 1.50 | 3.66 | met |
+| psr_mismatch, own row, 5 samples at tt (nA) | at most 50 | 1.57 to 2.89 | | | met |
+| noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.23 | 7.61 | 8.62 | met |
+| idd (uA) | at most 100 | 69.1 | | | met |
+| pilot_tt (dB) | -1 to +1 | -0.16 | | | met |
+| pilot (dB) | -2 to +1 | -0.16 | -0.29 | -0.41 | met |
+| step_ringing | at most 1 | 0.019 | 0.021 | 0.016 | met |
+| model_f0 (%) | at most 2 | 0.72 | 0.61 | 0.86 | met |
+| margin, own row (V) | at least 0.05 | 0.076 | 0.069 | 0.054 | met, also at both ends of temperature and supply |
+| startup_vmid, own row | 0.44 to 0.46 | 0.450 | 0.447 | 0.450 | met, at 0 and +-1 uA, also at ff, -40 C, 3.6 V |
+| f0_trimmed_fine, stretch (kHz) | 985 to 1015 | met | 981.3 | met | missed at ss_cold |
+| dynamic_range, stretch (dB) | at least 45 | 44.70 | 45.38 | 44.30 | missed at tt and ff_hot |
 
-The production trim chose codes 14, 25 and 6, with residuals of +0.29, +0.11 and -0.12 %, and
-measured 6.73, 6.57 and 7.00 degrees of lag into the tester load. The benches that judge a
-trimmed part (psr, thd, noise, step, idd) first search for the code whose band-pass peak lies
-nearest 1.00 MHz, and found the same codes. Mid-code f0 before trim is 1032.4 kHz at tt,
-883.5 kHz at ss_cold and 1184.4 kHz at ff_hot (range bench).
+The production trim chose codes 15, 23 and 9, with residuals of -0.52, +0.64 and +0.65 %, and
+measured 5.67, 5.56 and 5.88 degrees of lag into the tester load. Over the 20 mismatch samples at
+tt it chose codes 11 to 18. The trim range brackets 1.00 MHz at 27 C and 3.3 V by codes
+15, 22 or 23 and 8 or 9 at the three process corners, well inside 2 to 29.
 
-Over the 20 mismatch samples at tt the trim chose codes 10 to 19, with residuals of -0.52 to
-+0.83 %, and the trimmed parts gave f0 of 981.8 to 1011.2 kHz and Q of 0.979 to 1.059 at -1, 0
-and +1 uA of input DC.
+The psr bench prints, beside the whole macro, the figure with the supply tone on each block's
+supply alone and the others on a quiet supply. At tt that reads 5.08 nA for exccii, 0.18 nA for
+tdac, 1.71 nA for vmid and 4.41 nA for iout, 11.4 nA in a straight sum against the budget of
+25 nA, and the macro reads 1.96 nA (`signoff sim signoff/inspilo.toml psr --corner tt`). iout
+misses its own 4 nA aim by 0.4 nA.
+
+A part is trimmed once, so f0 moves with temperature and supply afterwards. `make drift`
+(`doc/drift.md`, extracted core, 0.7 uA of input DC) reads the 27 C code within -0.56 to
++0.41 % from -40 to 85 C and within -0.80 to +0.76 % from 3.0 to 3.6 V at every process corner.
+The temperature term is held by the ISET share, and the supply term is left by the PMOS
+followers (`doc/failures/follower-supply-term.md`). With the input DC the field window is met
+at every corner, by 0.2 kHz at ff_hot (1029.8 kHz at -40 C, 3.6 V and +1 uA, code 9).
 
 On the extracted core ngspice often finds no operating point from zero when the input DC lies
 between 0 and 0.4 uA. The trim and model benches therefore seed each deck with node sets from a
 converged operating point. The node sets leave out the DAC's bit slices, whose levels follow the
 code, so that one seed serves every code (`doc/failures/extracted-macro-operating-point.md`).
 
-A part is trimmed once, at 27 C. On the extracted core (`make drift`, `doc/drift.md`), the code
-trimmed at 27 C gives 973.9, 1002.9 and 1015.1 kHz at -40, 27 and 85 C at tt (code 14),
-962.6, 999.0 and 1015.2 kHz on slow silicon at 3.0 V (code 22) and 973.2, 993.5 and
-1001.3 kHz on fast silicon at 3.6 V (code 6). The worst drift is -3.65 % at slow process and
--40 C, below the 970 kHz of f0_trimmed, because the followers' k moves with temperature, so Rx
-rises 2.8 % in the cold at the same PTAT ISET, and the DAC's ISET sits 0.6 % below PTAT there. The capacitors contribute less than 0.03 %.
-
 `doc/crossings.md` holds every block bench at the crossings of process, supply, temperature and
-passives, made by `make crossings`. The frequency response at tt in `doc/response.png`, made by
-`make demo`, is from the first cut.
+passives, made by `make crossings` on the blocks before the ISET share and the follower
+cascodes. The frequency response at tt in `doc/response.png` is from the first cut.
 
 These figures are not a sign-off. Every row of the specification that is not met, and every part
 that it asks for and that is not built, is listed in `signoff/pending`, which CI prints. vmid, iout
@@ -226,7 +230,11 @@ on the pending list.
 | `make crossings` | runs every block bench at the crossings and writes `doc/crossings.md` |
 | `make test` | installs the Python packages, netlists the leaves, draws the layouts, checks the junction areas that ngspice sees, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-`make test` took 29.1 and 29.4 minutes on 8 cores in two clean-clone runs with an empty HOME, 25 minutes of it the macro benches on the extracted core, of which the 23 trim runs (three corners and 20 mismatch samples) take 12. While you design, run one bench at one corner
+`make test` is over its 45-minute aim on 8 cores. In a clean-clone run with an empty HOME the
+specification rows of `signoff/inspilo.toml` alone took 46 minutes (21 of 21 passed), most of it
+the start-up bench (three 150 us power-ups a corner, up to 23 minutes at ss_cold on the
+extracted core) and the trim bench, whose three corners now judge 27 points of the field each.
+While you design, run one bench at one corner
 with `signoff sim signoff/inspilo.toml BENCH --corner tt`. The benches are in `benches/`, each
 a plain ngspice deck that prints `name = number`. The trim bench (`benches/trim_bench.py`) runs
 the production trim on the transistor-level macro through the sign-off's netlist. After you edit

@@ -103,38 +103,48 @@ parts gave f0 of 981.8 to 1011.2 kHz and Q of 0.979 to 1.059 at -1, 0 and +1 uA 
 ## Electrical characteristics
 
 Every row of the specification, on the extracted exccii, tdac and cfilt with schematic vmid and
-iout and the top level's estimated wire loads, from `signoff sim` of each bench with the three
-layout keys in `signoff/inspilo.toml`, at tt (3.3 V, 27 C), ss_cold (slow MOS and passives, 3.0 V, -40 C) and ff_hot (fast MOS and
-passives, 3.6 V, 85 C). The trimmed rows are judged after the production trim with -1, 0 and
-+1 uA of input DC, in that order. psr, thd, noise, step and idd run at the code whose band-pass
-peak lies nearest 1.00 MHz (14, 25 and 6).
+iout and the top level's estimated wire loads, from one `signoff run signoff/inspilo.toml` with
+the three layout keys in `signoff/inspilo.toml`, at tt (3.3 V, 27 C), ss_cold (slow MOS and
+passives, 3.0 V, -40 C) and ff_hot (fast MOS and passives, 3.6 V, 85 C). Each part is trimmed
+once at 27 C and 3.3 V, and the trimmed rows judge that code at the corner's own temperature and
+supply with -1, 0 and +1 uA of input DC, in that order. psr, thd, noise, step and idd run at the
+code whose band-pass peak lies nearest 1.00 MHz.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| f0 after trim (kHz) | 970 to 1030 | 995.6, 997.8, 1005.9 | 990.6, 994.0, 1003.4 | 994.2, 996.3, 1004.4 | extracted |
-| f0 after trim, stretch (kHz) | 985 to 1015 | met | met | met | extracted |
-| Q after trim | 0.9 to 1.1 | 1.008, 1.009, 1.017 | 0.998, 1.000, 1.009 | 1.022, 1.022, 1.030 | extracted |
-| Q after trim, 20 mismatch samples at tt | 0.9 to 1.1 | 0.979 to 1.059 | | | extracted |
-| f0 at code 2 (kHz) | at most 1000 | 804.3 | 690.9 | 921.9 | extracted |
-| f0 at code 29 (kHz) | at least 1000 | 1226.3 | 1046.9 | 1407.7 | extracted |
-| LP THD, 2 uA peak at 100 kHz on +1 and -1 uA (%) | at most 1 | 0.27, 0.07 | 0.29, 0.08 | 0.28, 0.07 | extracted |
-| supply rejection, 10 mV on VDD, input-referred (nA peak) | at most 50 | 34.0 | 36.0 | 30.4 | extracted |
-| input-referred noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.09 | 7.40 | 8.43 | extracted |
-| dynamic range, stretch (dB) | at least 45 | 44.85 | 45.63 | 44.49 | extracted, missed |
-| supply current (uA) | at most 100 | 68.7 | 57.6 | 78.4 | extracted |
-| pilot gain at typical (dB) | -1 to +1 | +0.01 | | | extracted |
-| pilot gain from power-up (dB) | -2 to +1 | +0.01 | -0.20 | -0.42 | extracted |
-| step response, second ringing peak over first | at most 1 | 0.021 | 0.022 | 0.019 | extracted |
-| model against transistors on f0 (%) | at most 2 | 0.64 | 0.48 | 0.82 | model and extracted |
+| f0 after trim (kHz) | 970 to 1030 | 990.0, 992.9, 1001.8 | 981.3, 986.1, 997.0 | 1002.4, 1004.9, 1013.5 | extracted |
+| f0 after trim over -40 to 85 C and 3.0 to 3.6 V (kHz) | 970 to 1030 | 976.5 to 1010.9 | 981.3 to 1019.0 | 989.4 to 1029.8 | extracted |
+| f0 after trim, stretch (kHz) | 985 to 1015 | met | 981.3, missed | met | extracted |
+| Q after trim | 0.9 to 1.1 | 0.987, 0.989, 0.998 | 0.979, 0.983, 0.993 | 0.998, 0.999, 1.008 | extracted |
+| Q after trim over -40 to 85 C and 3.0 to 3.6 V | 0.9 to 1.1 | 0.985 to 1.004 | 0.978 to 0.994 | 0.995 to 1.015 | extracted |
+| Q after trim, 20 mismatch samples at tt | 0.9 to 1.1 | 0.931 to 1.032 | | | extracted |
+| f0 at code 2 (kHz) | at most 1000 | 782.4 | 698.0 | 875.5 | extracted |
+| f0 at code 29 (kHz) | at least 1000 | 1208.2 | 1067.5 | 1356.9 | extracted |
+| LP THD, 2 uA peak at 100 kHz on +1 and -1 uA (%) | at most 1 | 0.29, 0.07 | 0.33, 0.10 | 0.30, 0.08 | extracted |
+| supply rejection, 10 mV on VDD, input-referred (nA peak) | at most 50 | 1.96 | 1.50 | 3.66 | extracted |
+| supply rejection, 5 mismatch samples at tt (nA peak) | at most 50 | 1.57 to 2.89 | | | extracted |
+| input-referred noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.23 | 7.61 | 8.62 | extracted |
+| dynamic range, stretch (dB) | at least 45 | 44.70 | 45.38 | 44.30 | extracted, missed |
+| supply current (uA) | at most 100 | 69.1 | | | extracted |
+| pilot gain at typical (dB) | -1 to +1 | -0.16 | | | extracted |
+| pilot gain from power-up (dB) | -2 to +1 | -0.16 | -0.29 | -0.41 | extracted |
+| step response, second ringing peak over first | at most 1 | 0.019 | 0.021 | 0.016 | extracted |
+| model against transistors on f0 (%) | at most 2 | 0.72 | 0.61 | 0.86 | model and extracted |
+
+The supply rejection figure is the band-pass output's ripple for 10 mV on VDD, referred to the
+input. With the tone on one block's supply alone and the others on a quiet supply, the psr bench
+reads at tt 5.08 nA for the conveyor, 0.18 nA for the DAC, 1.71 nA for the mid-rail and 4.41 nA
+for the two output stages. The conveyor's sensing lines no longer carry the followers' drains,
+and the ISET receiver's mirror gates are filtered to VDD, so no two paths cancel.
 
 The pilot rows power the macro up from 0 V with the pilot applied. The project adds rows of its
-own for headroom and start-up: every device that must stay saturated keeps at least 0.059 V
+own for headroom and start-up: every device that must stay saturated keeps at least 0.054 V
 above its vdsat at every corner and at both ends of the supply and temperature ranges (at least
-0.05 V), and after a 20 us supply ramp VMID settles at 0.446 to 0.450 of VDD with nodes A and B
-within 6.5 mV of it, with +1 or -1 uA of input DC, including fast MOS at -40 C and 3.6 V.
+0.05 V), and after a 20 us supply ramp VMID settles at 0.447 to 0.450 of VDD with nodes A and B
+within 6.8 mV of it, with +1, 0 or -1 uA of input DC, including fast MOS at -40 C and 3.6 V.
 
-Without trim, mid code (16) gives 1032.4 kHz at tt, 883.5 kHz at ss_cold and 1184.4 kHz at
-ff_hot (range bench), so the trim range of 2 to 29 brackets 1.00 MHz at every corner.
+The trim at 27 C and 3.3 V chooses code 15 at tt, 23 at ss and 9 at ff, and codes
+2 and 29 bracket 1.00 MHz at every corner.
 
 ![BPO and LPO response](plot_response.png)
 
@@ -144,8 +154,10 @@ ff_hot (range bench), so the trim range of 2 to 29 brackets 1.00 MHz at every co
 
 ![Input-referred noise](plot_noise.png)
 
-These four plots are from `scripts/datasheet_plots.py`, on the extracted core, at the code whose
-band-pass peak lies nearest 1.00 MHz with 0.5 uA of input DC (1 uA for THD).
+These four plots are from `scripts/datasheet_plots.py`, on the extracted core as it was before
+the ISET share, the follower cascodes and the ISET gate filter, at the code whose band-pass peak
+lies nearest 1.00 MHz with 0.5 uA of input DC (1 uA for THD). `make datasheet` has not been run
+on the present core, so the supply rejection plot shows the earlier 30 to 36 nA.
 
 ## Trim over every code and drift
 
@@ -211,7 +223,15 @@ sign-off configuration.
 
 ## Not met
 
-The dynamic range stretch row reads 44.85 dB at tt and 44.49 dB at ff_hot against at least
+The dynamic range stretch row reads 44.70 dB at tt and 44.30 dB at ff_hot against at least
 45 dB. It gates nothing. Three recorded attempts on the output stage and the mid-rail did not
 reach it, because about 85 % of the noise comes from the conveyor's input branch and sensing
 lines (`doc/failures/dynamic-range-stretch.md`).
+
+The fine-trim stretch row (985 to 1015 kHz) reads 981.3 kHz at ss_cold, at -40 C, 3.0 V and
+-1 uA of input DC. It gates nothing. One trim at 27 C leaves the cold, the low supply and the
+negative DC each pulling f0 down from the trim point, and the next code lies 1.8 % higher. The
+supply term is the part that four recorded attempts left (`doc/failures/follower-supply-term.md`).
+
+The supply term's aim of +-0.4 % is missed: the code trimmed at 27 C moves -0.80 to +0.76 %
+from 3.0 to 3.6 V (`make drift`). The specification's rows hold with it.
