@@ -230,8 +230,9 @@ on the pending list.
 | `make crossings` | runs every block bench at the crossings and writes `doc/crossings.md` |
 | `make test` | installs the Python packages, netlists the leaves, draws the layouts, checks the junction areas that ngspice sees, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-`make test` is over its 45-minute aim on 8 cores. In a clean-clone run with an empty HOME the
-specification rows of `signoff/inspilo.toml` alone took 46 minutes (21 of 21 passed), most of it
+`make test` is over its 45-minute aim on 8 cores: a clean-clone run of `.ci/run` with an empty
+HOME passed in 46.5 minutes, of which the specification rows of `signoff/inspilo.toml` took 41.6,
+most of it
 the start-up bench (three 150 us power-ups a corner, up to 23 minutes at ss_cold on the
 extracted core) and the trim bench, whose three corners now judge 27 points of the field each.
 While you design, run one bench at one corner
