@@ -22,6 +22,8 @@ TRIM_AT = (27.0, 3.3)
 
 # input DC where f0 lies midway between 0 and 1 uA of residual DC
 TRIM_DC = 0.7e-6
+
+# net DC into IIN, the photodiode's shunt current included
 JUDGE_DC = (-1e-6, 0.0, 1e-6)
 
 # the field: every temperature and supply the part meets with the one code
@@ -78,7 +80,8 @@ def record(code, seed):
 # AC sweep at the chosen code, in the photodiode or the tester environment
 def sweep(code, dc, seed, environment="env.sp", at=TRIM_AT):
     name = f"ac_{Path(environment).stem}_{code:02d}_{int(round(dc * 1e9))}n{model_runs.tag(at)}"
-    return model_runs.sweep(RUN, name, HEADER, CELLS, TOP, code, dc, environment, seed=seed, log=log, at=at)
+    return model_runs.sweep(RUN, name, HEADER, CELLS, TOP, code, dc, environment, seed=seed, log=log, at=at,
+                            net_dc=environment == "env.sp")
 
 
 def response(code, dc, seed, at=TRIM_AT):
@@ -117,6 +120,11 @@ def main():
         print(f"code = {result.code}")
         print(f"residual_pct = {result.residual_pct:.3f}")
 
+        # distance of both codes of the final pair from the target, so that a near tie shows
+        print(f"kept_error_deg = {result.error_deg:.3f}")
+        print(f"other_code = {result.other_code}")
+        print(f"other_error_deg = {result.other_error_deg:.3f}")
+
         # lag from x1 to the LPO pin into the tester's own load, at the photodiode's f0
         seed = operating_point(result.code, TRIM_DC, first)
         f0, _, _ = response(result.code, TRIM_DC, seed)
@@ -147,6 +155,16 @@ def main():
                 for f0, q in judged[at][0]:
                     print(f"f0_field_khz = {f0 / 1e3:.2f}")
                     print(f"q_field = {q:.4f}")
+
+        # Scale the field to a part that the trim leaves half a code low or high, by this part's
+        # own residual and the step between the final pair, because a corner near a tie can round
+        # either way.
+        field = [f0 for points, _ in judged.values() for f0, _ in points]
+        step_pct = abs(result.other_error_deg - result.error_deg) * trim.percent_per_degree()
+        centred = 1 + result.residual_pct / 100
+        print(f"code_step_pct = {step_pct:.3f}")
+        print(f"f0_field_half_code_low_khz = {min(field) * (1 - step_pct / 200) / centred / 1e3:.2f}")
+        print(f"f0_field_half_code_high_khz = {max(field) * (1 + step_pct / 200) / centred / 1e3:.2f}")
     except (trim.TrimError, model_runs.RunError, nodesets.NodesetError) as error:
         print(f"trim bench: error: {error}", file=sys.stderr)
         return 1

@@ -111,14 +111,31 @@ def seed(folder, header, cells, top, code=16, dc=0.5e-6, start=None, log=print, 
     return path
 
 
+# Set the photodiode's own current so that the pin takes exactly the net DC, because the shunt
+# to the cathode bias adds about +0.1 uA. Two passes, since the pin moves a little with the source.
+NET_DC_PASSES = """op
+let source_dc = {dc} - (v(cath) - v(IIN)) / @rpd[resistance]
+alter iin dc = source_dc
+op
+let source_dc = {dc} - (v(cath) - v(IIN)) / @rpd[resistance]
+alter iin dc = source_dc
+"""
+
+
 def sweep(folder, name, header, cells, top, code, dc=0.0, environment="env.sp", points=400, seed=None,
-          log=print, at=None):
-    """BPO and LPO over the input current, as (freq, bpo, lpo) complex arrays"""
+          log=print, at=None, net_dc=False):
+    """BPO and LPO over the input current, as (freq, bpo, lpo) complex arrays
+
+    With net_dc, dc is the net DC into IIN rather than the photodiode source's own current."""
     if environment == "tester.sp":
         source = f"vsense src IIN 0\niin 0 src dc {dc} ac 1"
     else:
         source = f"iin cath IIN dc {dc} ac 1"
     control = f"ac dec {points} 200k 5meg\nwrdata {name}.dat i(vbpo) i(vlpo)"
+    if net_dc:
+        if environment == "tester.sp":
+            raise ValueError("the tester's source has no shunt, so its DC is already the net DC")
+        control = NET_DC_PASSES.format(dc=dc) + control
     simulate(folder, name, macro_deck(name, header, cells, top, code, source, control, environment, seed, at), log)
     data = np.loadtxt(Path(folder) / f"{name}.dat")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]

@@ -65,6 +65,8 @@ class TrimResult:
     error_deg: float
     residual_pct: float
     readings: dict = field(default_factory=dict)
+    other_code: int = -1
+    other_error_deg: float = math.nan
 
 
 def _fit_tone(time, signal, freq):
@@ -280,11 +282,14 @@ def search(phase_of_code, codes=range(32), target_deg=-90.0, lag_deg=LPO_LAG_WIT
     # Pick the nearer of the pair
     if abs(high_phase - target) < abs(low_phase - target):
         code, phase = codes[high], high_phase
+        other, other_phase = codes[low], low_phase
     else:
         code, phase = codes[low], low_phase
+        other, other_phase = codes[high], high_phase
     error = phase - target
     return TrimResult(code=code, phase_deg=phase, error_deg=error,
-                      residual_pct=error * scale, readings=readings)
+                      residual_pct=error * scale, readings=readings,
+                      other_code=other, other_error_deg=other_phase - target)
 
 
 def finite(text):

@@ -185,6 +185,22 @@ def test_search_upper_nearer():
     assert result.residual_pct == pytest.approx(0.75 * percent_per_degree())
 
 
+def test_search_gives_the_other_code_of_the_pair():
+    lower, _, _ = table_search(linear_table(11.3))
+    assert (lower.other_code, lower.other_error_deg) == (12, pytest.approx(1.75))
+    upper, _, _ = table_search(linear_table(11.7))
+    assert (upper.other_code, upper.other_error_deg) == (11, pytest.approx(-1.75))
+
+
+def test_search_other_code_near_a_tie():
+    # 0.06 deg either side of the tie between codes 22 and 23
+    below, _, _ = table_search(linear_table(22.47, slope=1.6))
+    above, _, _ = table_search(linear_table(22.53, slope=1.6))
+    assert (below.code, below.other_code) == (22, 23)
+    assert (above.code, above.other_code) == (23, 22)
+    assert abs(below.error_deg) < abs(below.other_error_deg) < abs(below.error_deg) + 0.2
+
+
 @pytest.mark.parametrize("low_phase, high_phase, expected", [
     (-90.4, -89.0, 7),
     (-91.0, -89.6, 8),
