@@ -6,28 +6,31 @@ set follower_units {7 13 16}
 set slots_inner {3 2 3 1 2 3 3 2 1 3 2 3 3 2 1 3 2 3}
 set slots_outer {2 3 1 2 3 2 1 3 2 3 2 1 3 2 3 1 3 2}
 
-# set follower and bus pitches (um)
+# set follower unit widths and pitches (um)
+set fn_unit_w 3.5
+set fp_unit_w 1.5
 set nmos_pitch 3.0
 set pmos_pitch 2.8
 set bus_pitch 0.7
 
-# derive the outer rows and rings from the bus pitch
-# The first bus lies about 0.7 um below the inner rows' contact strips and the outer rows'
-# strips 0.55 um below the last bus, room for the stubs' via pads on either side. The NMOS
-# channel carries a sixth bus, the cascoded drain of M1.
-set fn_bus_top -3.7
+# derive the rows, buses and rings from the unit widths
+# The NMOS inner rows stand so that their gate bars stay 0.375 um off the array centre, where
+# the links across the centre join them. The first bus lies about 0.7 um below the inner rows'
+# contact strips and the outer rows' strips 0.55 um below the last bus, room for the stubs' via
+# pads on either side. The NMOS channel carries a sixth bus, the cascoded drain of M1.
+set fn_inner_y [expr {-0.5 - $fn_unit_w / 2.0}]
+set fp_inner_y -1.2
+set fn_bus_top [expr {$fn_inner_y - $fn_unit_w / 2.0 - 0.7}]
 set fp_bus_top -2.675
-set fn_outer_y [expr {$fn_bus_top - 5 * $bus_pitch - 1.825}]
-set fp_outer_y [expr {$fp_bus_top - 4 * $bus_pitch - 1.325}]
+set fn_outer_y [expr {$fn_bus_top - 5 * $bus_pitch - 0.575 - $fn_unit_w / 2.0}]
+set fp_outer_y [expr {$fp_bus_top - 4 * $bus_pitch - 0.575 - $fp_unit_w / 2.0}]
 # Each dummy row sits one unit width plus 1.0 um below its outer row, which keeps 0.18 um of
 # poly and metal space to the outer row's gate bar with some margin.
-set fn_unit_w 2.5
-set fp_unit_w 1.5
 set fn_dummy_y [expr {$fn_outer_y - $fn_unit_w - 1.0}]
 set fp_dummy_y [expr {$fp_outer_y - $fp_unit_w - 1.0}]
 # The rings (0.5 um taps) clear the dummy rows' gate bars by about 0.45 um, and the NWell
 # reaches 0.62 um beyond the n-tap ring.
-set fn_ring_y [expr {1.975 - $fn_dummy_y}]
+set fn_ring_y [expr {$fn_unit_w / 2.0 + 0.725 - $fn_dummy_y}]
 set fp_ring_y [expr {1.5 - $fp_dummy_y}]
 set fp_well_y [expr {$fp_ring_y + 0.5 + 0.62}]
 
@@ -575,14 +578,14 @@ set fp_x $fn_x
 # them, which takes about a fifth off each sensing line's wiring capacitance.
 puts "drawing the NMOS followers"
 set fn [follower_array [dict create x $fn_x y $fn_y up fn_up down fn_down pitch $nmos_pitch \
-    inner_y -1.75 outer_y $fn_outer_y dummy_y $fn_dummy_y bus_top $fn_bus_top bus_pitch $bus_pitch \
+    inner_y $fn_inner_y outer_y $fn_outer_y dummy_y $fn_dummy_y bus_top $fn_bus_top bus_pitch $bus_pitch \
     buses {X1 d2 Y d3 X2 n1d} upper {d2 d3} drains {n1d d2 d3} sources {Y X1 X2} \
     tap p ring_x $fn_ring_x ring_y $fn_ring_y]]
 
 # draw the PMOS followers M4 to M6 in the Y well
 puts "drawing the PMOS followers"
 set fp [follower_array [dict create x $fp_x y $fp_y up fp_up down fp_down pitch $pmos_pitch \
-    inner_y -1.2 outer_y $fp_outer_y dummy_y $fp_dummy_y bus_top $fp_bus_top bus_pitch $bus_pitch \
+    inner_y $fp_inner_y outer_y $fp_outer_y dummy_y $fp_dummy_y bus_top $fp_bus_top bus_pitch $bus_pitch \
     buses {X1 sn1 Y sn2 X2} upper {sn1 sn2} drains {bar sn1 sn2} sources {Y X1 X2} \
     tap n ring_x $fp_ring_x ring_y $fp_ring_y]]
 set fp_well_x [expr {$fp_ring_x + 0.5 + 0.62}]
@@ -1016,10 +1019,15 @@ set vbp_x [contact_x nb_diode [lindex $pair_x 0] 0]
 stack 1 3 $vbp_x $diode_n_mid
 hwire metal3 $diode_n_mid [bx 0.4] $vbp_x
 via 2 [bx 0.4] $diode_n_mid
+# The NMOS part of the gate trunk reaches below MNIC, so n4 drops on metal2 past its lowest
+# hop before it turns to the trunk.
 set n4_y [expr {[strip_y nb_cascode $casc_n_y low] + 0.2}]
 set n4_x [contact_x nb_cascode $mnic_x 0]
-stack 1 3 $n4_x $n4_y
-hwire metal3 $n4_y $gate_trunk $n4_x
+set n4_hop [expr {[tcl::mathfunc::min {*}[dict get $gate_span fn_up]] - 0.8}]
+via 1 $n4_x $n4_y
+vwire metal2 $n4_x [expr {$n4_hop - 0.15}] $n4_y
+via 2 $n4_x $n4_hop
+hwire metal3 $n4_hop $gate_trunk $n4_x
 
 # bring vbn and nbias down to the NMOS rows
 set vbn_drain [expr {[strip_y pb_vbn $vbn_source_y low] + 0.15}]
@@ -1067,7 +1075,7 @@ hwire metal1 $vbn_y 0.85 [bx 1.15]
 # draw the follower gate trunks
 vwire metal3 $gate_trunk [expr {[tcl::mathfunc::min {*}[dict get $gate_span fn_up]] - 0.15}] \
     [expr {[tcl::mathfunc::max {*}[dict get $gate_span fn_up]] + 0.15}]
-vwire metal3 $gate_trunk [expr {[tcl::mathfunc::min {*}[dict get $gate_span fp_up]] - 0.15}] [expr {$n4_y + 0.15}]
+vwire metal3 $gate_trunk [expr {[tcl::mathfunc::min {*}[dict get $gate_span fp_up]] - 0.15}] [expr {$n4_hop + 0.15}]
 
 # draw the supply rails
 puts "drawing the supply rails"

@@ -131,20 +131,20 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1170 0 0 {name=MC3 l=0.5u w=16u ng=2 m=1 mod
 C {lab_pin.sym} 1760 1170 0 0 {name=lMC3_g lab=VCN}
 C {lab_pin.sym} 1800 1170 0 1 {name=lMC3_b lab=VSS}
 C {lab_wire.sym} 1800 1205 0 0 {name=ld3 lab=d3}
-T {M1: 7 units of 5u/2u, each drawn as two halves, L=2u keeps DIBL off the loop, gms UT / I 0.74 (0.71 at ss_cold)} 1240 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1240 0 0 {name=M1 l=2u w=35u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, k matched to the NMOS side, gms UT / I 0.78} 1240 1350 0 0 0.2 0.2 {}
+T {M1: 7 units of 7u/2u, each drawn as two halves, L=2u keeps DIBL off the loop, width sets gms UT / I 0.79 (0.76 at ss_cold), the level of M4, so that Rx1 is even in the input DC} 1240 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1240 0 0 {name=M1 l=2u w=49u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4: 7 units of 3u/0.5u, each drawn as two halves, well on Y, gms UT / I 0.785 (0.761 at ss_cold)} 1240 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1360 0 0 {name=M4 l=0.5u w=21u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode, twice the main width at L=1u, copy gain within 0.4 %} 1240 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1500 0 0 {name=MNIC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {ISET/2 sink from N4} 1240 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1620 0 0 {name=MNI l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M2: 13 units, 0.93 ISET, moderate inversion at gms UT / I 0.74} 400 1230 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1240 0 1 {name=M2 l=2u w=65u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M2: 13 units, 0.93 ISET, gms UT / I 0.79 (0.76 at ss_cold), the level of M5, so that the x1 conductance rises and falls alike with the input DC} 400 1230 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1240 0 1 {name=M2 l=2u w=91u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M5: 13 units, well on Y} 400 1350 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1360 0 1 {name=M5 l=0.5u w=39u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M3: 16 units} 1880 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1240 0 0 {name=M3 l=2u w=80u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3: 16 units, gms UT / I 0.79 (0.76 at ss_cold), the level of M6} 1880 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1240 0 0 {name=M3 l=2u w=112u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M6: 16 units, well on Y} 1880 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1360 0 0 {name=M6 l=0.5u w=48u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {x1 pmos line, 2 x 4u/1u at 0.11 V overdrive} 400 970 0 1 0.2 0.2 {}
@@ -274,13 +274,14 @@ N 1160 1420 1740 1420 {}
 N 1740 1420 1740 1360 {}
 N 1740 1360 1760 1360 {}
 
-T {follower dummy rows, one outside each outer row, every terminal on the array's ring net so that none carries current} 0 1830 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=MDN1 l=2u w=50u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower dummy rows, one outside each outer row, every terminal on the array's ring net so that none carries current} 0 1780 0 0 0.4 0.4 {}
+T {NMOS rows, 20 units of 3.5u/2u, as wide as the follower units beside them} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=MDN1 l=2u w=70u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 1 {name=lMDN1_d lab=VSS}
 C {lab_pin.sym} -20 1900 0 0 {name=lMDN1_g lab=VSS}
 C {lab_pin.sym} 20 1930 0 1 {name=lMDN1_s lab=VSS}
 C {lab_pin.sym} 20 1900 0 1 {name=lMDN1_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=MDN2 l=2u w=50u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=MDN2 l=2u w=70u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=lMDN2_d lab=VSS}
 C {lab_pin.sym} 280 1900 0 0 {name=lMDN2_g lab=VSS}
 C {lab_pin.sym} 320 1930 0 1 {name=lMDN2_s lab=VSS}
