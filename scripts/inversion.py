@@ -18,6 +18,7 @@ CODE = 16
 
 # (corner, process, temperature, supply)
 CORNERS = (("tt", "tt", 27, 3.3), ("ss_cold", "ss", -40, 3.0))
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 # followers, their drain cascodes, and the sensing-line diodes with their cascodes
 DEVICES = (("M1", "n"), ("M2", "n"), ("M3", "n"), ("M4", "p"), ("M5", "p"), ("M6", "p"),
@@ -31,6 +32,8 @@ def deck(process, temp, vdd):
     models = PDK / "libs.tech/ngspice/models"
     lines = [f"exccii operating point at {process}, {temp} C, {vdd} V",
              f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+             f".lib {models / 'cornerRES.lib'} res_{PASSIVES[process]}",
+             f".lib {models / 'cornerCAP.lib'} cap_{PASSIVES[process]}",
              f".include {NETLIST}",
              f".temp {temp}",
              "xcore VDD 0 Y X1 X2 Z1P Z1N Z1L Z2P Z2N ISET VCN exccii",
