@@ -188,10 +188,10 @@ device_cell mirror_p sg13_hv_pmos {w 1.0 l 10.0 nf 1 topc 0 viasrc 0 viadrn 0 vi
 device_cell switch sg13_hv_nmos {w 0.5 l 0.45 nf 1 botc 0}
 device_cell inv_n sg13_hv_nmos {w 0.5 l 0.45 nf 1 botc 0 viasrc 0 viadrn 0}
 device_cell inv_p sg13_hv_pmos {w 1.0 l 0.4 nf 1 botc 0 viasrc 0 viadrn 0}
-device_cell kb1 sg13_hv_nmos {w 12.0 l 1.0 nf 8 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-device_cell kb2 sg13_hv_nmos {w 8.0 l 1.0 nf 8 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
+device_cell kb1 sg13_hv_nmos {w 12.0 l 1.0 nf 12 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
+device_cell kb2 sg13_hv_nmos {w 8.0 l 1.0 nf 12 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 set bit_units {1 2 4 8 16}
-set base_units 35
+set base_units 60
 foreach fingers [lsort -integer -unique [concat $bit_units $base_units]] {
     device_cell casc$fingers sg13_hv_nmos \
         [list w 1.0 l 1.0 nf $fingers topc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
@@ -210,7 +210,7 @@ set line_vgate 34.0
 set line_mid 33.0
 set line_nib2 32.0
 set line_vcasc 30.8
-set line_pbias 27.0
+set line_pbias 29.0
 set array_x {39.34 82.82}
 set strip_x 118.0
 set pedestal_x {131.64 155.12}
@@ -220,10 +220,10 @@ set vdd_trunk 1.1
 set vss_trunk 175.5
 set vcasc_trunk 174.3
 
-# open two tie rows in both arrays
+# open three tie rows in both arrays
 # The 40 um channels would otherwise lie up to 25 um from a substrate tie (LU.b allows 20 um).
 # The rows sit symmetrically about the centre, so the common centroid is kept.
-set tie_after {14 28}
+set tie_after {14 30 46}
 set tie_gap 1.5
 proc row_y {row} {
     global row_base pitch tie_after tie_gap
@@ -235,37 +235,54 @@ proc row_y {row} {
     }
     return $y
 }
-set ring_high [expr {[row_y 43] + 1.3}]
+set ring_high [expr {[row_y 61] + 1.3}]
 
-# assign the main array slots
-# Two columns of 42 active rows give 42 pairs of slots mirrored about the centre. The middle
-# pair holds D0's unit and the odd base unit, and every other group takes whole pairs.
-set weights {ref 9 base 17}
-set pairs 26
+# weigh the main array groups
+# Two columns of 60 active rows give 60 pairs of slots mirrored about the centre. The middle
+# pair holds D0's unit and the odd reference unit, every other group takes whole pairs, and
+# the outermost pair is the one spare, left to dummies.
+set weights {ref 13 base 30}
+set pairs 43
 foreach bit {1 2 3 4} {
     set count [expr {[lindex $bit_units $bit] / 2}]
     dict set weights b$bit $count
     incr pairs $count
 }
-if {$pairs < 41} {
-    dict set weights dummy [expr {41 - $pairs}]
+if {$pairs < 58} {
+    dict set weights dummy [expr {58 - $pairs}]
 }
-set order {21}
-for {set d 1} {$d <= 20} {incr d} {
-    lappend order [expr {20 - $d}] [expr {21 + $d}]
+
+# order the slots from the centre outwards
+# Each distance starts on the other side from the one before, so that the base, which takes
+# about every other slot, does not gather in one half of a column.
+set order {30}
+for {set d 1} {$d <= 29} {incr d} {
+    set low [expr {29 - $d}]
+    set high [expr {30 + $d}]
+    if {$d % 2} {
+        lappend order $low $high
+    } else {
+        lappend order $high $low
+    }
 }
+set spare [lindex $order end]
+set order [lrange $order 0 end-1]
+
+# assign the main array slots
 foreach row $order group [spread $weights $order] {
     dict set slot "0 $row" $group
-    dict set slot "1 [expr {41 - $row}]" $group
+    dict set slot "1 [expr {59 - $row}]" $group
 }
-dict set slot "0 20" b0
-dict set slot "1 21" base
+dict set slot "0 29" b0
+dict set slot "1 30" ref
+dict set slot "0 $spare" dummy
+dict set slot "1 [expr {59 - $spare}]" dummy
 
 # report the pattern, bottom row first
 set letter {ref R base . b0 0 b1 1 b2 2 b3 3 b4 4 dummy D}
 foreach column {0 1} {
     set text ""
-    for {set row 0} {$row < 42} {incr row} {
+    for {set row 0} {$row < 60} {incr row} {
         append text [dict get $letter [dict get $slot "$column $row"]]
     }
     puts "main array column $column: D${text}D"
@@ -290,10 +307,10 @@ proc band_y {net} {
 
 # place the main array, dummies on the end rows
 puts "placing the main array"
-for {set row 0} {$row < 44} {incr row} {
+for {set row 0} {$row < 62} {incr row} {
     set y [row_y $row]
     foreach column {0 1} cx $array_x orient {"" h} {
-        if {$row == 0 || $row == 43} {
+        if {$row == 0 || $row == 61} {
             set group dummy
         } else {
             set group [dict get $slot "$column [expr {$row - 1}]"]
@@ -313,7 +330,7 @@ for {set row 0} {$row < 44} {incr row} {
 }
 
 # run the gate straps down to the vgate line
-set top_row [row_y 43]
+set top_row [row_y 61]
 foreach cx $array_x {
     rect m2 [expr {$cx - 0.3}] [expr {$line_vgate - 0.25}] [expr {$cx + 0.3}] [expr {$top_row + 0.9}]
     via 2 $cx $line_vgate
@@ -355,12 +372,12 @@ rect m1 [expr {[lindex $array_x 0] + 20.2}] $ring_low [expr {[lindex $array_x 1]
 
 # assign the pedestal slots, IB1 to IB2 as 3 to 2
 set porder {}
-for {set d 0} {$d < 20} {incr d} {
-    lappend porder [expr {19 - $d}] [expr {20 + $d}]
+for {set d 0} {$d < 30} {incr d} {
+    lappend porder [expr {29 - $d}] [expr {30 + $d}]
 }
-foreach row $porder group [spread {nib1 24 nib2 16} $porder] {
+foreach row $porder group [spread {nib1 36 nib2 24} $porder] {
     dict set pslot "0 $row" $group
-    dict set pslot "1 [expr {39 - $row}]" $group
+    dict set pslot "1 [expr {59 - $row}]" $group
 }
 
 proc pedestal_track {column net} {
@@ -374,11 +391,11 @@ proc pedestal_track {column net} {
 
 # place the pedestal array
 puts "placing the pedestal array"
-for {set row 0} {$row < 42} {incr row} {
-    set y [row_y [expr {$row + 1}]]
+for {set row 0} {$row < 62} {incr row} {
+    set y [row_y $row]
     foreach column {0 1} cx $pedestal_x orient {"" h} {
         place pedestal_${column}_$row pedestal $cx $y $orient
-        if {$row == 0 || $row == 41} {
+        if {$row == 0 || $row == 61} {
             unit_wiring $column $cx $y 10.34 dummy ""
         } else {
             set net [dict get $pslot "$column [expr {$row - 1}]"]
@@ -388,7 +405,7 @@ for {set row 0} {$row < 42} {incr row} {
 }
 
 # run the pedestal straps and tracks down
-set pedestal_top [row_y 42]
+set pedestal_top [row_y 61]
 foreach cx $pedestal_x {
     rect m2 [expr {$cx - 0.3}] [expr {$line_vgate - 0.25}] [expr {$cx + 0.3}] [expr {$pedestal_top + 0.9}]
     via 2 $cx $line_vgate
@@ -424,27 +441,29 @@ wire m3 [pedestal_track 0 nib2] $line_nib2 [pedestal_track 1 nib2] $line_nib2 0.
 wire m3 [expr {$array_mid - 41.39}] $line_vcasc $vcasc_trunk $line_vcasc 0.4
 wire m3 [expr {[lindex $array_x 0] - 20.85}] $line_pbias [expr {[lindex $array_x 1] + 20.85}] $line_pbias 0.4
 
-# place MBIAS as two mirrored units
+# place MBIAS as two mirrored units and a third above column 0
 puts "placing the bias devices"
 set bias_y 24.5
-foreach column {0 1} cx $array_x orient {"" h} {
-    place bias_$column unit $cx $bias_y $orient
+set bias_high [expr {$bias_y + $pitch}]
+foreach column {0 1 0} y [list $bias_y $bias_y $bias_high] orient {"" h ""} index {0 1 2} {
+    set cx [lindex $array_x $column]
+    place bias_$index unit $cx $y $orient
     set side [expr {$column == 0 ? -1 : 1}]
     set pad [expr {$cx + $side * 20.19}]
     set via_x [expr {$cx + $side * 20.85}]
-    rect m1 $pad [expr {$bias_y - 0.2}] [expr {$via_x - $side * 0.19}] [expr {$bias_y + 0.2}]
-    via 1 $via_x $bias_y
-    wire m2 $via_x $bias_y $via_x $line_pbias 0.26
+    rect m1 $pad [expr {$y - 0.2}] [expr {$via_x - $side * 0.19}] [expr {$y + 0.2}]
+    via 1 $via_x $y
+    wire m2 $via_x $y $via_x $line_pbias 0.26
     via 2 $via_x $line_pbias
     foreach sign {1 -1} {
-        set gy [expr {$bias_y + $sign * 0.72}]
+        set gy [expr {$y + $sign * 0.72}]
         rect m1 [expr {$cx - 0.35}] [expr {$gy - 0.15}] [expr {$cx + 0.35}] [expr {$gy + 0.15}]
         rect via1 [expr {$cx - 0.13}] [expr {$gy - 0.13}] [expr {$cx + 0.13}] [expr {$gy + 0.13}]
     }
-    rect m2 [expr {$cx - 0.3}] [expr {$bias_y - 0.9}] [expr {$cx + 0.3}] [expr {$line_vgate + 0.25}]
+    rect m2 [expr {$cx - 0.3}] [expr {$y - 0.9}] [expr {$cx + 0.3}] [expr {$line_vgate + 0.25}]
     via 2 $cx $line_vgate
 }
-rect m1 [expr {[lindex $array_x 0] + 20.2}] [expr {$bias_y - 0.6}] [expr {[lindex $array_x 1] - 20.2}] [expr {$bias_y + 0.6}]
+rect m1 [expr {[lindex $array_x 0] + 20.2}] [expr {$bias_y - 0.6}] [expr {[lindex $array_x 1] - 20.2}] [expr {$bias_high + 0.6}]
 via 1 $array_mid $bias_y
 wire m2 $array_mid $bias_y $array_mid [expr {$ring_low + 0.25}] 0.26
 via 1 $array_mid [expr {$ring_low + 0.25}]
@@ -503,7 +522,7 @@ stack 1 3 57.5 14.75
 stack 3 4 $vdd_trunk 14.75
 
 # place the filter capacitor
-set cap_x 132.6
+set cap_x 120.0
 set cap_y 16.0
 place filter_cap filter_cap $cap_x $cap_y
 
@@ -521,20 +540,20 @@ stack 1 5 $cap_x 1.25
 # place the pedestal cascodes, drains down to the pins
 puts "placing the pedestal cascodes"
 set kb_y 16.0
-set kb_x {154.0 166.8}
+set kb_x {145.72 164.04}
 foreach name {kb1 kb2} cx $kb_x width {12.0 8.0} net {nib1 nib2} {
     place $name $name $cx $kb_y
     set top [expr {$kb_y + ($width + 0.55) / 2.0}]
     set source_bar [expr {$top + 1.2}]
     set drain_bar [expr {$kb_y - ($width + 0.55) / 2.0 - 1.2}]
-    comb $cx $kb_y 8 1.0 $width $drain_bar $source_bar 1
+    comb $cx $kb_y 12 1.0 $width $drain_bar $source_bar 1
     set line_y [expr {$net eq "nib1" ? $line_mid : $line_nib2}]
     wire m2 $cx $source_bar $cx $line_y 0.3
     via 2 $cx $line_y
     wire m2 $cx $drain_bar $cx 0.0 0.3
     set gate_y [expr {$top - 0.15}]
-    set stack_x [expr {$cx - 4 * 1.38 - 0.9}]
-    rect m1 $stack_x [expr {$gate_y - 0.08}] [expr {$cx - 4 * 1.38}] [expr {$gate_y + 0.08}]
+    set stack_x [expr {$cx - 6 * 1.38 - 0.9}]
+    rect m1 $stack_x [expr {$gate_y - 0.08}] [expr {$cx - 6 * 1.38}] [expr {$gate_y + 0.08}]
     via 1 $stack_x $gate_y
     wire m2 $stack_x $gate_y $stack_x $line_vcasc 0.3
     via 2 $stack_x $line_vcasc
@@ -565,7 +584,7 @@ rect m1 8.5 [expr {$casc_gate - 0.08}] $vcasc_trunk [expr {$casc_gate + 0.08}]
 rect m1 [expr {$vcasc_trunk - 0.2}] [expr {$casc_gate - 0.2}] [expr {$vcasc_trunk + 0.2}] [expr {$casc_gate + 0.2}]
 stack 1 4 $vcasc_trunk $casc_gate
 wire m2 3.5 $iset_bar $row_end $iset_bar 0.6
-wire m3 $vdd_trunk $vdd_line 133.0 $vdd_line 0.6
+wire m3 $vdd_trunk $vdd_line [expr {$row_end + 4.34}] $vdd_line 0.6
 stack 3 4 $vdd_trunk $vdd_line
 
 # draw the band that joins both track sets
@@ -581,7 +600,7 @@ foreach net [lrange $track_order 1 end] {
 set shield_x [expr {$outer_left + 0.25}]
 for {set j 0} {$j < [llength $track_order] - 2} {incr j} {
     set y [expr {$band_base + 2.0 * $j + 1.0}]
-    wire m3 $shield_x $y 130.0 $y 0.3
+    wire m3 $shield_x $y [expr {$row_end + 1.34}] $y 0.3
     via 2 $shield_x $y
 }
 wire m2 $shield_x [expr {$ring_high + 0.25}] $shield_x [expr {$band_base + 2.0 * $j - 1.0}] 0.3
@@ -714,7 +733,7 @@ set vshare_x [expr {$strip_first + 31 * $strip_pitch}]
 # set the share floorplan
 set share_right 280.0
 set tail_x 258.0
-set tail_y {4.5 6.8}
+set tail_y {4.5 6.8 9.1}
 set pair_y 14.0
 set pair_x {240.0 244.0 248.0 252.0}
 set pair_net {a b b a}
@@ -736,11 +755,11 @@ set copy_x {244.0 257.0 270.0}
 
 # draw the substrate ties of the share loop
 ptap 176.0 1.0 $share_right 1.5
-ptap 236.0 9.0 $share_right 9.5
-ptap [expr {$share_right - 0.5}] 1.0 $share_right 9.5
+ptap 236.0 10.75 $share_right 11.25
+ptap [expr {$share_right - 0.5}] 1.0 $share_right 11.25
 
-# place the tail as two units, drains left and sources right
-foreach y $tail_y index {0 1} {
+# place the tail as three units, drains left and sources right
+foreach y $tail_y index {0 1 2} {
     place share_tail_$index unit $tail_x $y
     foreach sign {1 -1} {
         set gy [expr {$y + $sign * 0.72}]

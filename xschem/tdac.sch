@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Trim DAC} -600 -700 0 0 0.6 0.6 {}
-T {ISET = (35 + code) (IREF + ISHARE) / 18, where ISHARE, about IREF / 9.4 at 27 C, does not scale with absolute temperature} -600 -620 0 0 0.3 0.3 {}
+T {ISET = (60 + code) (IREF + ISHARE) / 27, where ISHARE, about IREF / 9.4 at 27 C, does not scale with absolute temperature} -600 -620 0 0 0.3 0.3 {}
 T {each unit is its own instance, so that each keeps its own mismatch draw} -600 -580 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -470 0 0 {name=p2 lab=VSS}
@@ -20,8 +20,8 @@ C {iopin.sym} -600 -230 0 0 {name=p10 lab=IB1}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=IB2}
 
 T {reference diode and gate filter} 0 -160 0 0 0.4 0.4 {}
-T {IREF and the share, 18 unit fingers, so that a unit carries IREF / 16 within 2 %} -40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF l=40u w=18u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IREF and the share, 27 unit fingers, so that a unit carries IREF / 24 within 2 %} -40 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF l=40u w=27u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMREF_d lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=lMREF_g lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=lMREF_s lab=VSS}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 600 -30 0 1 {name=lCF_p lab=vgate}
 C {lab_pin.sym} 600 30 0 1 {name=lCF_m lab=VSS}
 
 T {cascode bias} 900 -160 0 0 0.4 0.4 {}
-T {2 units, 123 nA for vcasc} 860 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MBIAS l=40u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 units, 123 nA for vcasc} 860 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MBIAS l=40u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=lMBIAS_d lab=pbias}
 C {lab_pin.sym} 880 0 0 0 {name=lMBIAS_g lab=vgate}
 C {lab_pin.sym} 920 30 0 1 {name=lMBIAS_s lab=VSS}
@@ -62,40 +62,40 @@ C {lab_pin.sym} 1820 30 0 1 {name=lMVC_s lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=lMVC_b lab=VSS}
 
 T {pedestal sinks, IB1 = 6 IREF and IB2 = 4 IREF} 2200 -160 0 0 0.4 0.4 {}
-T {unit cascode density} 2160 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MKB1 l=1u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {144 um over 144 units, unit cascode density} 2160 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MKB1 l=1u w=144u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=lMKB1_d lab=IB1}
 C {lab_pin.sym} 2180 0 0 0 {name=lMKB1_g lab=vcasc}
 C {lab_pin.sym} 2220 30 0 1 {name=lMKB1_s lab=nib1}
 C {lab_pin.sym} 2220 0 0 1 {name=lMKB1_b lab=VSS}
-T {96 units (5.9 x IREF with the share), half L, ratio within 0.8 %} 2160 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MIB1 l=20u w=48u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {144 units (5.9 x IREF with the share), half L, ratio within 0.8 %} 2160 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MIB1 l=20u w=72u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 220 0 1 {name=lMIB1_d lab=nib1}
 C {lab_pin.sym} 2180 250 0 0 {name=lMIB1_g lab=vgate}
 C {lab_pin.sym} 2220 280 0 1 {name=lMIB1_s lab=VSS}
 C {lab_pin.sym} 2220 250 0 1 {name=lMIB1_b lab=VSS}
-T {unit cascode density} 2560 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MKB2 l=1u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {96 um over 96 units, unit cascode density} 2560 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MKB2 l=1u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=lMKB2_d lab=IB2}
 C {lab_pin.sym} 2580 0 0 0 {name=lMKB2_g lab=vcasc}
 C {lab_pin.sym} 2620 30 0 1 {name=lMKB2_s lab=nib2}
 C {lab_pin.sym} 2620 0 0 1 {name=lMKB2_b lab=VSS}
-T {64 units, half L, ratio within 0.8 %} 2560 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=MIB2 l=20u w=32u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {96 units, half L, ratio within 0.8 %} 2560 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=MIB2 l=20u w=48u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 220 0 1 {name=lMIB2_d lab=nib2}
 C {lab_pin.sym} 2580 250 0 0 {name=lMIB2_g lab=vgate}
 C {lab_pin.sym} 2620 280 0 1 {name=lMIB2_s lab=VSS}
 C {lab_pin.sym} 2620 250 0 1 {name=lMIB2_b lab=VSS}
 
-T {fixed base of 35 units, mid code at 1.03 MHz with the share} 0 440 0 0 0.4 0.4 {}
-T {35 fingers, unit density} -40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCBASE l=1u w=35u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed base of 60 units, so that a code step is 1.1 to 1.7 % of ISET} 0 440 0 0 0.4 0.4 {}
+T {60 fingers, unit density} -40 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCBASE l=1u w=60u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=lMCBASE_d lab=ISET}
 C {lab_pin.sym} -20 600 0 0 {name=lMCBASE_g lab=vcasc}
 C {lab_pin.sym} 20 630 0 1 {name=lMCBASE_s lab=nbase}
 C {lab_pin.sym} 20 600 0 1 {name=lMCBASE_b lab=VSS}
-T {unit, 40 um2 for 0.85 % sigma} -40 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MUB[34:0] l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {60 units, 40 um2 each for 0.85 % sigma} -40 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MUB[59:0] l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=lMUB_d lab=nbase}
 C {lab_pin.sym} -20 1100 0 0 {name=lMUB_g lab=vgate}
 C {lab_pin.sym} 20 1130 0 1 {name=lMUB_s lab=VSS}
@@ -342,8 +342,8 @@ C {lab_pin.sym} 2720 1580 0 1 {name=lMIN4b_s lab=VSS}
 C {lab_pin.sym} 2720 1550 0 1 {name=lMIN4b_b lab=VSS}
 
 T {temperature share, VGS of the IREF diode forced across rppd, a third of it copied into the diode} 3100 -920 0 0 0.4 0.4 {}
-T {2 units, 125 nA tail} 3060 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 250 0 0 {name=MSTAIL l=40u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 units, 125 nA tail} 3060 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 250 0 0 {name=MSTAIL l=40u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 220 0 1 {name=lMSTAIL_d lab=ntail}
 C {lab_pin.sym} 3080 250 0 0 {name=lMSTAIL_g lab=vgate}
 C {lab_pin.sym} 3120 280 0 1 {name=lMSTAIL_s lab=VSS}
