@@ -93,7 +93,7 @@ for, with the header `time_s,iin_a,lpo_a` and `#` for comment lines.
 | column | unit | sign and content |
 |---|---|---|
 | time_s | s | sample time, strictly increasing |
-| iin_a | A | tester current into IIN, the tone on its DC (positive, 0.7 uA) |
+| iin_a | A | current of the tester's source ahead of the 2.0 pF that it presents, not the current at the pin, the tone on its DC (positive, 0.7 uA) |
 | lpo_a | A | current out of LPO into the tester's input (positive, about 6 uA of pedestal) |
 
 A record needs at least 64 samples over at least two tone periods (2 us). Both channels must be

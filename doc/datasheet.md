@@ -49,7 +49,7 @@ ss_cold and 0.757 V at ff_hot (tdac bench, extracted DAC). Your reference must m
 | capacitance at the pin | at most 1 pF besides the macro's own |
 
 A shunt of 50 MOhm to VSS takes 1.64 % of IREF at 27 C and 2.15 % at -40 C, with a temperature law
-of its own, and moves the trimmed f0 by the same amount. The testbenches feed IREF as written here
+of its own, and lowers f0 of the trimmed code. The testbenches feed IREF as written here
 (`benches/iref.sp`): a PTAT source from a quiet 3.3 V rail with 1 GOhm and 1 pF.
 
 ## Production trim
@@ -77,7 +77,7 @@ that begin with `#` are comments.
 | column | unit | sign and content |
 |---|---|---|
 | time_s | s | sample time, strictly increasing |
-| iin_a | A | tester current into IIN, the tone on its DC (positive, 0.7 uA) |
+| iin_a | A | current of the tester's source ahead of the 2.0 pF that it presents, not the current at the pin, the tone on its DC (positive, 0.7 uA) |
 | lpo_a | A | current out of LPO into the tester's input (positive, about 6 uA of pedestal) |
 
 A record needs at least 64 samples over at least two tone periods (2 us), and the tone on its
