@@ -23,9 +23,8 @@ def load_lag_deg(ohm, farad, freq=TONE_HZ):
 
 
 # Aim of the search below -90 degrees: the lag of the x1-to-LPO path at 1 MHz into the tester's
-# own load (lp_lag_deg of the trim bench, 5.67 at tt on the extracted core) less 0.42 degrees,
-# which centres the field window at ss.
-LPO_LAG_WITH_TESTER_LOAD_DEG = 5.25
+# own load, lp_lag_deg of the trim bench at tt on the extracted core.
+LPO_LAG_WITH_TESTER_LOAD_DEG = 6.03
 LAG_RANGE_DEG = (0.0, 20.0)
 
 # exit status of the command line
