@@ -306,7 +306,7 @@ that work began.
      - A 10 % z1- copy slip moves Q by only 4 %, and no row catches it.
      - serious
      - The second circuit fault is D3 and D4 swapped at the top level, caught by model_f0.
-     - fault ``code_pins_swapped`` (model_f0 reads 14.7 % at tt)
+     - fault ``code_pins_swapped`` (model_f0 reads 10.5 % at tt)
    * - L3
      - The model's parameters would leave out the capacitor corner, the mirror poles and the
        wire loads.
@@ -392,8 +392,8 @@ after them.
      - serious
      - ``make inversion`` prints gm UT / I, gms UT / I and the overdrive of every follower,
        cascode and sensing-line device at tt and ss_cold (``doc/inversion.md``), and the
-       schematic's comments give those figures. The sizes stay, because noise, q_trimmed_mismatch
-       and margin hold at them.
+       schematic's comments give those figures. The NMOS followers now have 3.5 um units, at the
+       PMOS followers' inversion level, and noise, q_trimmed_mismatch and margin hold.
      - noise, q_trimmed_mismatch, margin
    * - D6
      - cfilt's node A trunk ran off the VSS sheet, 48.2 fF to substrate against 7.1 fF for node B.

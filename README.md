@@ -31,10 +31,11 @@ The conveyor and biquad follow M. Kumngern, F. Khateb, T. Kulej and S. Tooprakai
    cfilt: C1 on node A, C2 on node B (28.4 pF each)
 ```
 
-The DAC sets ISET = (35 + code) (IREF + ISHARE) / 18, where ISHARE, about IREF / 9.4 at 27 C,
-is the IREF diode's VGS forced across an rppd resistor and does not scale with absolute
-temperature. It offsets the followers' own temperature law, so that the code trimmed at 27 C
-holds f0 from -40 to 85 C.
+The DAC sets ISET = (60 + code) (IREF + ISHARE) / 27, where ISHARE, about IREF / 10 at 27 C, is the
+IREF diode's VGS forced across an rppd resistor and does not scale with absolute temperature. It
+offsets the followers' own temperature law, so that the code trimmed at 27 C holds f0 from -40 to
+85 C. One code is 1.1 to 1.7 % of ISET and moves f0 by 0.96 to 1.30 % at the codes that the trim
+bench keeps, so the trim leaves a part within half of that of its aim.
 
 Node A holds x1, C1 and the z1- and z2- outputs, so it integrates the x2 current. Node B is
 the input pin and holds x2, C2, the photodiode and the z1+ output. The x2 current is the
@@ -45,8 +46,8 @@ output mirror never runs dry.
 
 | block | source | what it is |
 |---|---|---|
-| exccii | `xschem/exccii.sch`, drawn by `layout/exccii.tcl` | M1 to M6 translinear follower (M1 to M3 at L = 2 um, PMOS wells on Y) in common centroid, M1 to M3 drain cascodes on the mid-rail tap at 0.85 VDD, cascoded z copies, cascode bias fed ISET/8 through replica cascodes on long triode devices, ISET receiver gates filtered to VDD (544 kOhm, 1.0 pF) |
-| tdac | `xschem/tdac.sch`, drawn by `layout/tdac.tcl` | IREF diode with rhigh and cap_cmim gate filter, a share of ISET from the IREF diode's VGS forced across rppd by a small loop, 35-unit base plus a 5-bit current-steering DAC, pedestal sinks |
+| exccii | `xschem/exccii.sch`, drawn by `layout/exccii.tcl` | M1 to M6 translinear follower (M1 to M3 at L = 2 um and as deep in moderate inversion as M4 to M6, so that Rx1 is even in the input DC, PMOS wells on Y) in common centroid, M1 to M3 drain cascodes on the mid-rail tap at 0.85 VDD, cascoded z copies, cascode bias fed ISET/8 through replica cascodes on long triode devices, ISET receiver gates filtered to VDD (544 kOhm, 1.0 pF) |
+| tdac | `xschem/tdac.sch`, drawn by `layout/tdac.tcl` | IREF diode with rhigh and cap_cmim gate filter, a share of ISET from the IREF diode's VGS forced across rppd by a small loop, 27-finger IREF diode, 60-unit base plus a 5-bit current-steering DAC of the same unit, pedestal sinks |
 | cfilt | `xschem/cfilt.sch`, drawn by `layout/cfilt.tcl` | C1 and C2 as four cap_cmim units each in an ABBA / BAAB common centroid |
 | vmid | `xschem/vmid.sch` | rhigh divider at 9/20 of VDD, 327 kOhm Thevenin, in two RC sections on 13 cap_cmim units, its upper tap (0.85 VDD) biasing exccii's drain cascodes |
 | iout | `xschem/iout.sch`, typed out by `xschem/gen/iout.py` | common-gate input held near 1.5 V into a cascoded PMOS mirror |
@@ -75,11 +76,11 @@ every code it has read. Each phase is taken within 180 degrees of the target, so
 past -180 degrees is not mistaken for one near +180.
 
 The tester's source must present 2.0 pF at IIN, as the photodiode does, and LPO is read into
-1 kOhm with 2 pF. Without `--lag-deg` the trim aims 5.25 degrees below -90. The trim bench
-measures 5.67 degrees of lag into that tester load at tt on the extracted core (5.56 at ss_cold
-and 5.88 at ff_hot), so the default aims about 0.4 % above 1.00 MHz. The cold, the low supply
-and negative input DC pull f0 further from the trim point than heat, high supply and positive
-DC push it, and the higher aim centres the field window at ss. A lag outside 0 to 20 degrees is
+1 kOhm with 2 pF, the tester's own resistor and capacitance, which follow neither the chip's
+process nor its temperature. Without `--lag-deg` the trim aims 6.03 degrees below -90, the lag
+from x1 to the LPO pin into that tester load as the trim bench measured it at tt on the extracted
+core. The lag moves a little with the code: the run named under Results measures 5.99 degrees at
+tt, 5.80 at ss_cold and 6.23 at ff_hot, at the codes it keeps. A lag outside 0 to 20 degrees is
 refused.
 To trim a part from recorded files, run
 
@@ -112,54 +113,62 @@ f0 is read at the peak of the BPO response, and Q is f0 divided by the -3 dB ban
 
 ## Results
 
-The figures below come from one `signoff run signoff/inspilo.toml` on a clean clone, at tt,
-ss_cold and ff_hot, with exccii, tdac and cfilt as their extracted layouts (capacitance only, the
-layout keys of the three blocks in `signoff/inspilo.toml`), vmid and iout as schematics with the
-kit's junction areas, and the top level's estimated wire loads. Where a bench reports several
-values, every one is judged. A part is trimmed once, at 27 C and 3.3 V, and the trim rows judge
-that code at the corner's own temperature and supply with -1, 0 and +1 uA of input DC. The
-datasheet (`doc/datasheet.md`) gives the same figures.
+The figures below come from one `signoff run signoff/inspilo.toml` on a clean clone, the run in the
+`.ci/run` made on 2026-12-25 on commit 7fa2e80, whose circuits, layouts and benches this tree holds
+unchanged. It ran at tt, ss_cold and ff_hot, with exccii, tdac and cfilt as their extracted layouts
+(capacitance only, the layout keys of the three blocks in `signoff/inspilo.toml`), vmid and iout as
+schematics with the kit's junction areas, and the top level's estimated wire loads. Where a bench
+reports several values, every one is judged. A part is trimmed once, at 27 C and 3.3 V, and the
+trim rows judge that code at the corner's own temperature and supply with -1, 0 and +1 uA of input
+DC. The datasheet (`doc/datasheet.md`) gives the same figures.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0_trimmed (kHz) | 970 to 1030 | 990.0, 992.9, 1001.8 | 981.3, 986.1, 997.0 | 1002.4, 1004.9, 1013.5 | met |
-| f0_field, own row (kHz), 27 points | 970 to 1030 | 976.5 to 1010.9 | 981.3 to 1019.0 | 989.4 to 1029.8 | met |
-| range_low, f0 at code 2 (kHz) | at most 1000 | 782.4 | 698.0 | 875.5 | met |
-| range_high, f0 at code 29 (kHz) | at least 1000 | 1208.2 | 1067.5 | 1356.9 | met |
-| q_trimmed | 0.9 to 1.1 | 0.987, 0.989, 0.998 | 0.979, 0.983, 0.993 | 0.998, 0.999, 1.008 | met |
-| q_field, own row, 27 points | 0.9 to 1.1 | 0.985 to 1.004 | 0.978 to 0.994 | 0.995 to 1.015 | met |
-| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.931 to 1.032 | | | met |
-| thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.29, 0.07 | 0.33, 0.10 | 0.30, 0.08 | met |
-| psr, input-referred (nA peak) | at most 50 | 1.96 | 1.50 | 3.66 | met |
-| psr_mismatch, own row, 5 samples at tt (nA) | at most 50 | 1.57 to 2.89 | | | met |
-| noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.23 | 7.61 | 8.62 | met |
-| idd (uA) | at most 100 | 69.1 | | | met |
-| pilot_tt (dB) | -1 to +1 | -0.16 | | | met |
-| pilot (dB) | -2 to +1 | -0.16 | -0.29 | -0.41 | met |
-| step_ringing | at most 1 | 0.019 | 0.021 | 0.016 | met |
-| model_f0 (%) | at most 2 | 0.72 | 0.61 | 0.86 | met |
-| margin, own row (V) | at least 0.05 | 0.076 | 0.069 | 0.054 | met, also at both ends of temperature and supply |
+| f0_trimmed (kHz) | 970 to 1030 | 997.2, 993.5, 997.0 | 978.6, 975.7, 980.3 | 1002.5, 999.1, 1002.8 | met |
+| f0_field, own row (kHz), 27 points | 970 to 1030 | 981.6 to 1007.2 | 975.7 to 1002.8 | 985.8 to 1020.0 | met |
+| f0_field_half_code_low, own row (kHz) | at least 970 | 980.6 | 975.3 | 979.8 | met |
+| f0_field_half_code_high, own row (kHz) | at most 1030 | 1017.5 | 1012.1 | 1027.1 | met |
+| range_low, f0 at code 2 (kHz) | at most 1000 | 870.6 | 775.7 | 974.5 | met |
+| range_high, f0 at code 29 (kHz) | at least 1000 | 1165.9 | 1032.2 | 1307.9 | met |
+| q_trimmed | 0.9 to 1.1 | 1.002, 0.995, 0.997 | 0.995, 0.989, 0.992 | 1.012, 1.005, 1.008 | met |
+| q_field, own row, 27 points | 0.9 to 1.1 | 0.994 to 1.009 | 0.987 to 0.998 | 1.003 to 1.023 | met |
+| q_trimmed_mismatch, 20 samples at tt | 0.9 to 1.1 | 0.944 to 1.084 | | | met |
+| thd_lp, +1 uA and -1 uA DC (%) | at most 1 | 0.21, 0.14 | 0.23, 0.11 | 0.23, 0.14 | met |
+| psr, input-referred (nA peak) | at most 50 | 2.46 | 1.93 | 3.60 | met |
+| psr_mismatch, own row, 5 samples at tt (nA) | at most 50 | 2.48 to 2.91 | | | met |
+| noise, 10 kHz to 3 MHz (nA rms) | at most 15 | 8.10 | 7.44 | 8.46 | met |
+| idd (uA) | at most 100 | 67.3 | | | met |
+| pilot_tt (dB) | -1 to +1 | -0.12 | | | met |
+| pilot (dB) | -2 to +1 | -0.12 | -0.20 | -0.42 | met |
+| step_ringing | at most 1 | 0.018 | 0.020 | 0.016 | met |
+| model_f0 (%) | at most 2 | 0.93 | 0.82 | 1.08 | met |
+| margin, own row (V) | at least 0.05 | 0.087 | 0.079 | 0.052 | met, also at both ends of temperature and supply |
 | startup_vmid, own row | 0.44 to 0.46 | 0.450 | 0.447 | 0.450 | met, at 0 and +-1 uA, also at ff, -40 C, 3.6 V |
-| f0_trimmed_fine, stretch (kHz) | 985 to 1015 | met | 981.3 | met | missed at ss_cold |
-| dynamic_range, stretch (dB) | at least 45 | 44.70 | 45.38 | 44.30 | missed at tt and ff_hot |
+| f0_trimmed_fine, stretch (kHz) | 985 to 1015 | met | 975.7 | met | missed at ss_cold |
+| dynamic_range, stretch (dB) | at least 45 | 44.84 | 45.58 | 44.47 | missed at tt and ff_hot |
 
-The production trim chose codes 15, 23 and 9, with residuals of -0.52, +0.64 and +0.65 %, and
-measured 5.67, 5.56 and 5.88 degrees of lag into the tester load. Over the 20 mismatch samples at
-tt it chose codes 11 to 18. The trim range brackets 1.00 MHz at 27 C and 3.3 V by codes
-15, 22 or 23 and 8 or 9 at the three process corners, well inside 2 to 29.
+The f0 rows list -1, 0 and +1 uA of net DC into IIN, where the photodiode's shunt current is
+counted. The two half-code rows scale the field to a part that the trim leaves half a code below
+or above its aim, by the part's own residual and the step between the final pair, so they hold
+whichever way a part rounds. The production trim chose codes 13, 23 and 4, with residuals of
+-0.46, -0.44 and -0.05 %, and measured 5.99, 5.80 and 6.23 degrees of lag into the tester load.
+The kept code lay 0.53, 0.50 and 0.05 degrees from the target and the other code of the final
+pair 0.75, 0.60 and 1.44 degrees, and one code moved f0 by 1.12, 0.96 and 1.30 %. Over the 20
+mismatch samples at tt the trim chose codes 9 to 18. Untrimmed, mid code (16) gives 1027.7 kHz
+at tt, 912.3 kHz at ss_cold and 1151.8 kHz at ff_hot (range bench).
 
 The psr bench prints, beside the whole macro, the figure with the supply tone on each block's
-supply alone and the others on a quiet supply. At tt that reads 5.08 nA for exccii, 0.18 nA for
-tdac, 1.71 nA for vmid and 4.41 nA for iout, 11.4 nA in a straight sum against the budget of
-25 nA, and the macro reads 1.96 nA (`signoff sim signoff/inspilo.toml psr --corner tt`). iout
-misses its own 4 nA aim by 0.4 nA.
+supply alone and the others on a quiet supply. At tt that reads 5.44 nA for exccii, 0.18 nA for
+tdac, 1.70 nA for vmid and 4.56 nA for iout, 11.9 nA in a straight sum against the budget of
+25 nA, and the macro reads 2.46 nA. iout misses its own 4 nA aim by 0.6 nA.
 
 A part is trimmed once, so f0 moves with temperature and supply afterwards. `make drift`
 (`doc/drift.md`, extracted core, 0.7 uA of input DC) reads the 27 C code within -0.56 to
-+0.41 % from -40 to 85 C and within -0.80 to +0.76 % from 3.0 to 3.6 V at every process corner.
++0.40 % from -40 to 85 C and within -0.81 to +0.79 % from 3.0 to 3.6 V at every process corner.
 The temperature term is held by the ISET share, and the supply term is left by the PMOS
-followers (`doc/failures/follower-supply-term.md`). With the input DC the field window is met
-at every corner, by 0.2 kHz at ff_hot (1029.8 kHz at -40 C, 3.6 V and +1 uA, code 9).
+followers (`doc/failures/follower-supply-term.md`). At each corner's own temperature and supply,
+-1 and +1 uA raise f0 alike, by 0.3 to 0.5 % over 0 uA (f0_trimmed), because the NMOS and PMOS
+followers sit at one inversion level (`doc/failures/trim-rounding-at-ss.md`).
 
 On the extracted core ngspice often finds no operating point from zero when the input DC lies
 between 0 and 0.4 uA. The trim and model benches therefore seed each deck with node sets from a
@@ -190,7 +199,7 @@ at its corner on the netlists that the sign-off gives, fits the parameters
 sweeps the model and the transistor macro at code 16 with no input DC. The model has no DC
 shift of Rx, so the comparison is made where the x terminals carry no DC. The planted fault
 `tests/faults/code_pins_swapped.patch` crosses D3 and D4 at the top level, which the block
-benches can't see, and model_f0 reads 14.7 % at tt with it.
+benches can't see, and model_f0 reads 10.5 % at tt with it (10.2 to 10.7 % at the three corners).
 
 ## Layout
 
@@ -204,9 +213,9 @@ runs the project's measurements of LU.b and the wide-line spacing rules
 
 | block | size (um) | notes |
 |---|---|---|
-| exccii | 186.8 x 59.0 | M1 to M3 and M4 to M6 as 14 : 26 : 32 half units in point-symmetric arrays with a dummy row outside each outer row, the PMOS followers in their own well on Y, a substrate ring around the NMOS, a VSS Metal4 plate over the followers, buses and sensing lines, end dummies on every sense mirror row with its diode in the middle, the pins of node A and node B together on the west edge (Z2N, Z1N, X1, Y, X2, Z1P), then VSS, Z1L and Z2P, the ISET gate filter on the east edge (eight 25 um rhigh strips in series over a 26 um cap_cmim, its bottom plate on VDD) with the ISET pin beside it, and nofill markers over the block |
-| tdac | 175.4 x 177.4 | 83 units in one common-centroid array with dummies, the pedestal units in a second array, switches and inverters along the top edge |
-| cfilt | 290.8 x 156.6 | eight 68.7 um cap_cmim units in ABBA / BAAB, bottom plates on one Metal5 sheet |
+| exccii | 186.8 x 65.0 | M1 to M3 (3.5 um units) and M4 to M6 (1.5 um units) as 14 : 26 : 32 half units in point-symmetric arrays with a dummy row outside each outer row, the PMOS followers in their own well on Y, a substrate ring around the NMOS, a VSS Metal4 plate over the followers, buses and sensing lines, end dummies on every sense mirror row with its diode in the middle, the pins of node A and node B together on the west edge (Z2N, Z1N, X1, Y, X2, Z1P), then VSS, Z1L and Z2P, the ISET gate filter on the east edge (eight 25 um rhigh strips in series over a 26 um cap_cmim, its bottom plate on VDD) with the ISET pin beside it, and nofill markers over the block |
+| tdac | 281.6 x 221.5 | 118 units (27 reference, 60 base, 31 bit) in one common-centroid array of two columns with dummies, the 120 pedestal units in a second array, switches and inverters along the top edge |
+| cfilt | 290.8 x 171.6 | eight 68.7 um cap_cmim units in ABBA / BAAB, bottom plates on one Metal5 sheet |
 
 ## Running it
 
@@ -230,11 +239,11 @@ on the pending list.
 | `make crossings` | runs every block bench at the crossings and writes `doc/crossings.md` |
 | `make test` | installs the Python packages, netlists the leaves, draws the layouts, checks the junction areas that ngspice sees, runs the tests, then `signoff run` on each configuration in `signoff/` |
 
-`make test` is over its 45-minute aim on 8 cores: a clean-clone run of `.ci/run` with an empty
-HOME passed in 46.5 minutes, of which the specification rows of `signoff/inspilo.toml` took 41.6,
-most of it
-the start-up bench (three 150 us power-ups a corner, up to 23 minutes at ss_cold on the
-extracted core) and the trim bench, whose three corners now judge 27 points of the field each.
+`make test` is over its 45-minute aim on 8 cores: the clean-clone `.ci/run` named under Results
+passed in 92 minutes with an empty HOME, of which the specification rows of
+`signoff/inspilo.toml` took 79.8, most of it the start-up bench (three 150 us power-ups a corner,
+39 minutes at ss_cold on the extracted core against its 45-minute time-out) and the trim bench,
+whose three corners judge 27 points of the field each.
 While you design, run one bench at one corner
 with `signoff sim signoff/inspilo.toml BENCH --corner tt`. The benches are in `benches/`, each
 a plain ngspice deck that prints `name = number`. The trim bench (`benches/trim_bench.py`) runs
