@@ -35,7 +35,8 @@ The DAC sets ISET = (60 + code) (IREF + ISHARE) / 27, where ISHARE, about IREF /
 IREF diode's VGS forced across an rppd resistor and does not scale with absolute temperature. It
 offsets the followers' own temperature law, so that the code trimmed at 27 C holds f0 from -40 to
 85 C. One code is 1.1 to 1.7 % of ISET and moves f0 by 0.96 to 1.30 % at the codes that the trim
-bench keeps, so the trim leaves a part within half of that of its aim.
+bench keeps (extracted core, the run named under Results), so the trim leaves a part within half
+of that of its aim.
 
 Node A holds x1, C1 and the z1- and z2- outputs, so it integrates the x2 current. Node B is
 the input pin and holds x2, C2, the photodiode and the z1+ output. The x2 current is the
@@ -155,7 +156,7 @@ whichever way a part rounds. The production trim chose codes 13, 23 and 4, with 
 The kept code lay 0.53, 0.50 and 0.05 degrees from the target and the other code of the final
 pair 0.75, 0.60 and 1.44 degrees, and one code moved f0 by 1.12, 0.96 and 1.30 %. Over the 20
 mismatch samples at tt the trim chose codes 9 to 18. Untrimmed, mid code (16) gives 1027.7 kHz
-at tt, 912.3 kHz at ss_cold and 1151.8 kHz at ff_hot (range bench).
+at tt, 912.3 kHz at ss_cold and 1151.8 kHz at ff_hot (range bench, extracted core).
 
 The psr bench prints, beside the whole macro, the figure with the supply tone on each block's
 supply alone and the others on a quiet supply. At tt that reads 5.44 nA for exccii, 0.18 nA for
@@ -199,7 +200,8 @@ at its corner on the netlists that the sign-off gives, fits the parameters
 sweeps the model and the transistor macro at code 16 with no input DC. The model has no DC
 shift of Rx, so the comparison is made where the x terminals carry no DC. The planted fault
 `tests/faults/code_pins_swapped.patch` crosses D3 and D4 at the top level, which the block
-benches can't see, and model_f0 reads 10.5 % at tt with it (10.2 to 10.7 % at the three corners).
+benches can't see, and model_f0 reads 10.5 % at tt with it (10.2 to 10.7 % at the three corners,
+model against the extracted core, in the run named under Results).
 
 ## Layout
 
@@ -210,6 +212,8 @@ holds one row from its block bench on the extracted netlist (Rx1 over Rx2, DNL, 
 runs the project's measurements of LU.b and the wide-line spacing rules
 (`scripts/rule_lu_b.py`, `scripts/rule_wide_space.py`). The drawn blocks are shown in
 `doc/exccii_layout.png`, `doc/tdac_layout.png` and `doc/cfilt_layout.png`.
+
+The sizes are the bounding boxes of the GDS that the run named under Results drew.
 
 | block | size (um) | notes |
 |---|---|---|

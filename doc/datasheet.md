@@ -156,8 +156,7 @@ vdsat at every corner and at both ends of the supply and temperature ranges (at 
 after a 20 us supply ramp VMID settles at 0.447 to 0.450 of VDD with nodes A and B within 6.7 mV of
 it, with +1, 0 or -1 uA of input DC, including fast MOS at -40 C and 3.6 V.
 
-The trim at 27 C and 3.3 V chooses code 13 at tt, 23 at ss and 4 at ff, and codes 2 and 29
-bracket 1.00 MHz at every corner.
+Codes 2 and 29 bracket 1.00 MHz at every corner.
 
 ![BPO and LPO response](plot_response.png)
 
@@ -209,7 +208,7 @@ sit on Y at 0.45 VDD, so M5 and M6 see their VSD move with the supply while M4's
 NMOS followers share one VDS with their diode through drain cascodes, so their share of the
 supply term is removed (`doc/failures/follower-supply-term.md`). The NMOS and PMOS followers sit
 at one inversion level, so -1 and +1 uA of input DC raise f0 alike, by 0.3 to 0.5 % over 0 uA
-at each corner's own temperature and supply (trim bench).
+at each corner's own temperature and supply (trim bench, extracted core, f0 after trim above).
 
 The model records below are from the earlier core, which had no ISET share, and show its trend
 in 5 C steps.
@@ -223,6 +222,9 @@ MOS and passive corners set against each other (`make crossings`, `doc/crossings
 missed a row there.
 
 ## Layout
+
+The sizes are the bounding boxes of the GDS drawn in the run named under Electrical
+characteristics.
 
 | block | size (um) | |
 |---|---|---|

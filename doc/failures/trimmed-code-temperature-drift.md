@@ -48,7 +48,8 @@ quiet rail), so they differ from the older figures taken with a 50 MOhm shunt to
    the code. The spread over the codes fell to about 1 % end to end. The units then carried
    IREF / 16 plus 10.6 %, which made each trim step 10 % larger.
 3. The diode was given 18 fingers and the base 35 units, so that a unit carries about IREF / 16
-   and the pedestals and cascode bias keep their sizes. This is the design in the schematic.
+   and the pedestals and cascode bias keep their sizes. The diode later took 27 fingers and the
+   base 60 units, for a smaller step with the same share (`doc/failures/trim-rounding-at-ss.md`).
 4. The share loop first had no cascodes on its input pair. The pair's drain follows VDD, and its
    gate-drain capacitance moved vgate, so the pedestal ripple of the tdac psr bench rose from 0.44
    to 0.54 nA. NMOS cascodes on vcasc hold the drains, and the final design reads 0.45 nA.
