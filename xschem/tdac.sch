@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Trim DAC} -600 -700 0 0 0.6 0.6 {}
-T {ISET = (60 + code) (IREF + ISHARE) / 27, where ISHARE, about IREF / 9.4 at 27 C, does not scale with absolute temperature} -600 -620 0 0 0.3 0.3 {}
+T {ISET = (60 + code) (IREF + ISHARE) / 27, where ISHARE, about IREF / 10 at 27 C, does not scale with absolute temperature} -600 -620 0 0 0.3 0.3 {}
 T {each unit is its own instance, so that each keeps its own mismatch draw} -600 -580 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -470 0 0 {name=p2 lab=VSS}
